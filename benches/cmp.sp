@@ -1,0 +1,169 @@
+cmp testbench: comparator trip point against replica branch 0
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/dalsine_bias.spice
+.include ../spice/dalsine_clock.spice
+.include ../spice/dalsine_replica.spice
+.include ../spice/dalsine_comparator.spice
+
+.param vdd=1.8
+.param launch_delay=0
+
+* supply, reference, bias at fs 160
+vdd VDD 0 {vdd}
+iref VDD IREF 100u
+xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
+
+* calibration clock through 50 ohm, 100 ps edges; it starts in the high phase of a cell's cycle 0
+vclk CLKS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
+rclk CLKS CLK_CAL 50
+xclock VDD 0 0 CLK_CAL CKD CKC CKR CKRB dalsine_clock
+
+* pre and stb from a flip-flop on ckc, as in the logic: pre = 1 in cycle 0, 0 in cycle 1, 1 in cycle 2
+* its clock is a copy of ckc from a second clock block, launch_delay later
+vclkl CLKLS 0 PULSE({vdd} 0 {2n+launch_delay} 100p 100p 9.9n 20n)
+rclkl CLKLS CLK_CAL_LAUNCH 50
+xclockl VDD 0 0 CLK_CAL_LAUNCH CKDL CKL CKRL CKRBL dalsine_clock
+xlaunch VDD 0 CKL PREF STBF launch_flop
+rpre PREF PRE 2k
+rstb STBF STB 2k
+cpre PRE 0 5f
+cstb STB 0 5f
+
+* toggle flip-flop standing for the logic's registers, q = 1 at the start
+.subckt launch_flop VDD VSS CK Q QB
+xc1p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc1n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xc2p CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xc2n CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1n QB CKB MA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm1p QB CKD MA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm2p MB MA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm2n MB MA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm3p MC MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xm3n MC MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4n MC CKD MA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xm4p MC CKB MA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1n MB CKD SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1p MB CKB SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2p SB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xs2n SB SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3p SC SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xs3n SC SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4n SC CKB SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs4p SC CKD SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xq1p Q SA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xq1n Q SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xq2p QB SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xq2n QB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends launch_flop
+
+* replica with branch 0 selected, calen high
+xrep VDD 0 VBN VPRE VDD VDD 0 0 0 0 0 0 0 CAL dalsine_replica
+
+* comparator, cmp into a logic input and its wire
+xcmp VDD 0 CAL VPRE CKC PRE STB VDD CMP dalsine_comparator
+ccmp CMP 0 10f
+
+* cal switches of the other 15 cells, off, their x nodes at the vpre level
+ex XOFF 0 VPRE 0 1
+xoff1 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff2 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff3 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff4 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff5 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff6 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff7 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff8 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff9 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff10 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff11 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff12 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff13 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff14 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff15 CAL 0 XOFF 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* the cell under test: its cal switch on, the bench current in place of the cell
+xon CAL VDD XON 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+icell XON 0 0
+cwire CAL 0 40f
+
+* holds cal at vpre while the replica current is measured, open otherwise
+ehold HOLD 0 VPRE 0 1
+rhold CAL HOLD 1e12
+
+* start every latch from a known state
+.ic v(xlaunch.sa)=0 v(xlaunch.sb)={vdd} v(xlaunch.sc)=0 v(xlaunch.ma)={vdd} v(xlaunch.mb)=0 v(xlaunch.mc)={vdd}
+.ic v(xcmp.sq)=0 v(xcmp.sqb)={vdd} v(xcmp.stbq)=0 v(xcmp.xsts.a)=0 v(xcmp.xsts.qb)={vdd} v(xcmp.stbm)=0 v(xcmp.xstm.a)=0 v(xcmp.xstm.qb)={vdd} v(xcmp.preq)={vdd} v(xcmp.xpre.a)={vdd} v(xcmp.xpre.qb)=0
+
+.control
+set num_threads=1
+option reltol=1e-4
+
+* replica current into cal held at vpre
+alter rhold = 1
+op
+set result = "$&i(ehold)"
+destroy
+setplot const
+let replica = $result
+if replica <= 0
+  echo "error: replica current not measured"
+  quit 1
+end
+
+* trip point by bisection over 1.6 ua in eight comparisons; cmp = 1 means the cell is larger
+* precharge_gate_v is the highest precharge gate voltage from 0.5 ns after the falling edge that
+* starts the integration up to the strobe, over every comparison
+alter rhold = 1e12
+let low = replica - 0.8e-6
+let high = replica + 0.8e-6
+let gate = 0
+let step = 0
+while step < 8
+  let middle = (low + high) / 2
+  alter icell dc = $&middle
+  tran 1n 52n
+  let decision_v = -1
+  meas tran decision_v find v(cmp) at=51.5n
+  let decision_v = decision_v / v(vdd)[0]
+  set result = "$&decision_v"
+  let integration_start = -1
+  let strobe = -1
+  meas tran integration_start when v(ckc)=0.5*v(vdd) fall=2
+  meas tran strobe when v(ckc)=0.5*v(vdd) fall=3
+  let integration_start = integration_start + 0.5n
+  let gate_v = -1
+  meas tran gate_v max v(xcmp.ph) from=$&integration_start to=$&strobe
+  set peak = "$&gate_v"
+  destroy
+  setplot const
+  let decision = $result
+  if $peak < -0.5
+    echo "error: precharge gate not measured"
+    quit 1
+  end
+  if $peak > gate
+    let gate = $peak
+  end
+  if decision < -0.5
+    echo "error: decision not measured"
+    quit 1
+  end
+  if decision > 0.5
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+
+let trip = (low + high) / 2
+let offset = abs(trip - replica) * 1e9
+let replica_ua = replica * 1e6
+let trip_ua = trip * 1e6
+echo "replica_ua = $&replica_ua"
+echo "trip_ua = $&trip_ua"
+echo "offset_na = $&offset"
+echo "precharge_gate_v = $&gate"
+.endc
+.end

@@ -1,0 +1,64 @@
+dalsine substep: every code held at dc, interpolated sub-steps
+
+.include $ROOT/spice/dalsine_core.spice
+.include $ROOT/benches/dalsine_load.inc
+.include $ROOT/benches/substep_codes.inc
+
+* supply, reference, clocks
+vdd VDD 0 {vdd}
+iref VDD IREF 100u
+vclk CLKS 0 PULSE(0 {vdd} 1n 100p 100p 19.9n 40n)
+rclk CLKS CLK 50
+rclc CLK_CAL 0 50
+
+* static logic levels: mission mode, trims at code 8, fs at 160
+vhigh HIGH 0 {vdd}
+vlow LOW 0 0
+
+xdut VDD 0 OUTI OUTBI IREF CLK CLK_CAL CKD CKC CMP
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15
++ L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15
++ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW LOW LOW LOW LOW LOW LOW
++ LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
++ LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
++ LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
++ LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
++ HIGH LOW HIGH LOW LOW LOW LOW LOW LOW LOW LOW dalsine_core
+ccmp CMP 0 5f
+
+* output currents into the load
+viout OUTI OUT 0
+vioutb OUTBI OUTB 0
+xloadp OUT FARP VDD dalsine_load
+xloadn OUTB FARN VDD dalsine_load
+
+.control
+set num_threads=1
+save i(viout) i(vioutb)
+tran 1n 10.26u
+
+* each code read over the 5 ns before the next retiming edge
+let iout_code = vector(256)
+let ioutb_code = vector(256)
+let code = 0
+while code < 256
+  let from = 55n + code*40n
+  let to = 60n + code*40n
+  meas tran iout_avg avg i(viout) from=$&from to=$&to
+  meas tran ioutb_avg avg i(vioutb) from=$&from to=$&to
+  let iout_code[code] = -iout_avg
+  let ioutb_code[code] = -ioutb_avg
+  let code = code + 1
+end
+
+setplot new
+let code = vector(256)
+let iout = tran1.iout_code
+let ioutb = tran1.ioutb_code
+set wr_singlescale
+set wr_vecnames
+wrdata substep.txt iout ioutb
+.endc
+.end

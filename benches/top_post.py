@@ -1,0 +1,65 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+# run as a script from the project root, so the package sits one level up
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import measure, sfdr, tone  # noqa: E402
+from model.records import read_table  # noqa: E402
+
+COLUMNS = ["time", "clk_cal", "rst_n", "ready", "outp", "outn", "ivdd"]
+
+
+def supply(option):
+    text = option if option is not None else os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise ValueError("supply unknown: set SIGNOFF_VDD or give --vdd")
+    return float(text)
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise ValueError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def figures(folder, start, vdd):
+    table = read_table(Path(folder) / "top.txt", COLUMNS)
+    time = table["time"]
+    stop = start + tone.ANALYSIS_LENGTH
+
+    # outn - outp follows I_OUT - I_OUTB, since each output pulls its load below VDD
+    output = table["outn"] - table["outp"]
+    record = sfdr.resample_window(time, output, start)
+
+    return {
+        "ready_cycles": measure.ready_cycles(time, table["clk_cal"], table["rst_n"], table["ready"], vdd),
+        "sfdr_db": sfdr.sfdr_db(record),
+        "power_mw": measure.power_mw(time, table["ivdd"], vdd, start, stop),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="top bench figures")
+    parser.add_argument("--start", type=float, default=tone.ANALYSIS_START,
+                        help="start of the analysed window in seconds")
+    parser.add_argument("--vdd", help="supply in volts (default: $SIGNOFF_VDD)")
+    options = parser.parse_args(argv)
+
+    try:
+        folder = run_folder()
+        results = figures(folder, options.start, supply(options.vdd))
+    except (ValueError, OSError) as error:
+        print(f"top_post: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,315 @@
+Logic
+=====
+
+The logic decodes the phase word for the switches in the CLK domain and runs the trim search in the
+CLK_CAL domain. It is synthesisable SystemVerilog in ``rtl/``: ``dalsine_logic`` is the top module,
+``dalsine_search`` holds the search, ``dalsine_decode`` the decode and ``dalsine_sync`` the two-flop
+synchroniser used for every crossing and reset. Every flip-flop has an asynchronous reset to a
+defined value, so no output is unknown after reset. The two clocks are asynchronous to each other.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk``
+     - in
+     - CKD, buffered CLK, 250 MHz, clocks the decode
+   * - ``clk_cal``
+     - in
+     - CKC, buffered CLK_CAL, 50 MHz, clocks the search
+   * - ``rst_n``
+     - in
+     - RST_N pin, asserted low asynchronously, released through a synchroniser in each domain
+   * - ``cal_en``
+     - in
+     - CAL_EN pin, low skips the search
+   * - ``word[7:0]``
+     - in
+     - WORD pins, sampled at the rising edge of ``clk``
+   * - ``fs[7:0]``
+     - in
+     - FS pins, passed to ``fsi`` after the search
+   * - ``cmp``
+     - in
+     - comparator decision, high when the cell current is larger than the replica current
+   * - ``a[15:0]``, ``m[15:0]``, ``l[15:0]``
+     - out
+     - cells to OUT, cell to MID, divider units to OUT
+   * - ``calsel[15:0]``
+     - out
+     - one-hot, the cell whose X node is on the CAL bus
+   * - ``repsel[7:0]``
+     - out
+     - one-hot, the replica branch on the CAL bus
+   * - ``trim[63:0]``
+     - out
+     - cell i's trim code on ``trim[4i+3:4i]``, MSB first
+   * - ``fsi[7:0]``
+     - out
+     - full-scale code for the bias block
+   * - ``pre``, ``stb``
+     - out
+     - comparator precharge and strobe enables
+   * - ``calen``
+     - out
+     - CALMODE, enables the replica and the comparator
+   * - ``ready``, ``cal_err``
+     - out
+     - READY and CAL_ERR pins
+
+Every output comes straight from a flip-flop. The search outputs change only at rising edges of
+``clk_cal`` and the decode outputs only at rising edges of ``clk``, except at an asynchronous reset.
+
+Reset and synchronisers
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Clock
+     - Input
+     - Reset value
+     - Use
+   * - ``reset_cal``
+     - ``clk_cal``
+     - 1
+     - 0
+     - reset of the search
+   * - ``reset_clk``
+     - ``clk``
+     - 1
+     - 0
+     - reset of the decode and of the two synchronisers below
+   * - ``cal_en_cal``
+     - ``clk_cal``
+     - ``cal_en``
+     - 1
+     - CAL_EN into the search, reset by RST_N directly
+   * - ``calmode_clk``
+     - ``clk``
+     - ``calen``
+     - 1
+     - CALMODE into the decode
+   * - ``ready_clk``
+     - ``clk``
+     - ``ready``
+     - 0
+     - READY into the decode
+
+The CAL_EN synchroniser is released by RST_N itself rather than by the synchronised reset, so its
+output is valid at the first edge on which the search leaves reset. CAL_EN and FS are static pins
+and are not expected to change while they are used. ``cmp`` is sampled without a synchroniser,
+because the comparator's SR latch holds it from the falling edge of CKC until after the next rising
+edge.
+
+Reset values of the outputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Value
+   * - ``trim``
+     - code 8 in every cell (``0x8888888888888888``)
+   * - ``fsi``
+     - 160
+   * - ``repsel``
+     - branch 0
+   * - ``pre``, ``calen``
+     - 1
+   * - ``calsel``, ``stb``, ``ready``, ``cal_err``, ``a``, ``m``, ``l``
+     - 0
+
+Search sequence
+---------------
+
+Edges are numbered from the first rising edge of CKC after RST_N rises, which is edge 0. The state
+named for an edge holds from that edge to the next.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edges
+     - Phase
+     - Outputs
+   * - 0 to 1
+     - reset synchroniser
+     - reset values
+   * - 2 to 17
+     - bias wait, 16 cycles
+     - reset values
+   * - 18 to 161
+     - search, 9 cycles a cell
+     - see below
+   * - 162 to 169
+     - FS restore, 8 cycles
+     - ``fsi`` follows FS, ``calsel`` 0, ``repsel`` branch 0
+   * - 170 on
+     - ready
+     - ``ready`` 1, ``calen`` 0, ``repsel`` 0, ``fsi`` follows FS
+
+READY therefore rises at edge 170, which is 2 + 16 + 16 × 9 + 8 = 170 cycles after edge 0.
+
+The cells are taken in the order 0, 15, 1, 14, 2, 13, 3, 12, 4, 11, 5, 10, 6, 9, 7, 8. Replica
+branch b serves cells b and 15 − b, so ``repsel`` selects branch min(i, 15 − i) and steps up once
+every two cells. Cell n of this order starts at edge 18 + 9n. Within a cell:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - ``pre``
+     - ``stb``
+     - Trim of the cell after the edge
+   * - 0
+     - 1
+     - 0
+     - 8, the cell and its branch go on CAL
+   * - 1
+     - 0
+     - 1
+     - trial 1000
+   * - 2
+     - 1
+     - 0
+     -
+   * - 3
+     - 0
+     - 1
+     - bit 3 decided, trial bit 2
+   * - 4
+     - 1
+     - 0
+     -
+   * - 5
+     - 0
+     - 1
+     - bit 2 decided, trial bit 1
+   * - 6
+     - 1
+     - 0
+     -
+   * - 7
+     - 0
+     - 1
+     - bit 1 decided, trial bit 0
+   * - 8
+     - 1
+     - 0
+     -
+
+Bit 0 is decided at cycle 0 of the next cell, or at edge 162 for the last cell. A decision reads
+``cmp`` at the edge and keeps the trial bit when it is low. A high ``cmp`` means the cell is too
+large, and because a higher code gives more current, the bit is cleared. The comparator captures
+``pre`` and ``stb`` while CKC is low and acts on them in the following high phase, so the charge
+integrates from the falling edge of an odd cycle to the falling edge of the next cycle, and the
+decision is read at the rising edge after that.
+
+CAL_ERR is set at the edge that decides a cell's last bit when the final code is 0 or 15, which is
+the case exactly when every decision of that cell was high or every one was low. It stays set until
+the next reset.
+
+With CAL_EN low the search and the bias wait are skipped. ``fsi`` follows FS from edge 2, READY
+rises at edge 10, every trim stays at code 8 and CAL_ERR stays low.
+
+Decode
+------
+
+The decode is enabled when the synchronised READY is high and the synchronised CALMODE is low. While
+it is enabled, the rising edge of ``clk`` loads
+
+    a[i] = (i < k),    m[i] = (i = k),    l[j] = (j < f),    where WORD = 16k + f,
+
+and while it is disabled it loads zeros, so WORD is ignored until READY. The retiming flip-flops
+capture A, M and L at the following falling edge of the buffered clock. After READY rises, the first
+decoded word appears at the third rising edge of ``clk``.
+
+Co-simulation
+-------------
+
+``rtl/dalsine_cosim.sv`` wraps ``dalsine_logic`` for d_cosim. Its input is
+``din[20:0] = {clk, clk_cal, rst_n, cal_en, cmp, word, fs}`` and its outputs, concatenated, are
+``{a, m, l, calsel, repsel, trim, fsi, pre, stb, calen, ready, cal_err}``, split into ``dout0`` to
+``dout3`` of 32 bits and ``dout4`` of 21 bits. The split is needed because the Verilator shim of
+d_cosim fails to compile a port wider than 64 bits and addresses bits with a shift of a 32-bit
+integer. Verilator keeps ports of 17 to 32 bits in declaration order, so the five outputs reach
+d_cosim as one 149-bit vector. The first node of each bracketed d_cosim vector is the most
+significant bit.
+
+The library is built by ``tools/build_cosim.sh`` into ``build/cosim/dalsine_cosim.so``:
+
+    ngspice vlnggen -- --top-module dalsine_cosim -Wall rtl/dalsine_cosim.sv rtl/dalsine_logic.sv
+    rtl/dalsine_search.sv rtl/dalsine_decode.sv rtl/dalsine_sync.sv
+
+run in ``build/cosim``. vlnggen names its output after a ``.v`` source only, so it writes ``.so``,
+which the script renames. The script also stops if the port order that Verilator generated is not
+the one the subcircuit assumes.
+
+``benches/dalsine_logic_cosim.inc`` contains the subcircuit ``dalsine_logic_cosim`` with the ports
+``VDD VSS CKD CKC RST_N CAL_EN CMP WORD0..7 FS0..7 A0..15 M0..15 L0..15 CALSEL0..15 REPSEL0..7
+TRIM0..63 FSI0..7 PRE STB CALEN READY CAL_ERR``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter or model
+     - Value
+   * - ``logic_delay``
+     - delay of every output after the input edge that causes it, default 0 (d_cosim's minimum of
+       1 ps is used then)
+   * - ``cosim_library``
+     - ``"$ROOT/build/cosim/dalsine_cosim.so"``
+   * - input bridges
+     - threshold at half of ``{vdd}``, 1 ps delay
+   * - output bridges
+     - 0 to ``{vdd}``, 100 ps rise and fall
+
+The bridges are referred to ground, so VSS must be the ground node. VDD and VSS are not used
+inside. Only one instance can be placed in a simulation, because d_cosim marks the library
+irreversible and the shim keeps its state in static storage. A second transient after ``reset``
+reloads the library and starts again from time zero.
+
+Verilator applies the asynchronous reset only at an edge, and RST_N that is low from time zero has
+none. The outputs therefore stay at zero until the first CKC edge in reset, after which the reset
+values above appear. Testbenches must hold RST_N low over at least one CKC rising edge.
+
+Tests
+-----
+
+``python3 -m pytest tests/test_logic_cosim.py`` runs the decks in ``tests/cases/logic_cosim_*.sp``
+with one ngspice thread each in ``build/cosim/tests/``. It fails if the library is missing or older
+than the RTL. The pin states are read from ``wrdata`` tables and compared after every CKC edge with
+a reference of the sequence above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stimulus
+     - Checks
+   * - decode
+     - CAL_EN low, words 0x35, 0xCA, 0x0F, 0xF0, 0x00, 0xFF, 0x5A
+     - A, M, L zero before READY, each word decoded (0x35 gives A = 0x0007, M = 0x0008,
+       L = 0x001F), FSI = FS, outputs within 0.2 ns of CKD
+   * - reset
+     - reset, release, reset again during the search, release
+     - reset values at the pins before each release and 3 ns after the second assert, search
+       restarting at edge 18
+   * - search_low
+     - CMP low
+     - sequence, every trim 15, CAL_ERR high, READY at edge 170
+   * - search_high
+     - CMP high
+     - sequence, every trim 0, CAL_ERR high, READY at edge 170
+   * - search_mixed
+     - CMP alternating every two cycles
+     - sequence, trims 5 and 10, CAL_ERR low
+   * - calen_low
+     - CAL_EN low, ``logic_delay`` 1.5 ns
+     - READY at edge 10, trims 8, CAL_ERR low, outputs 1.5 to 1.7 ns after their clock edge

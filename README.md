@@ -1,0 +1,61 @@
+dalsine
+=======
+
+dalsine is a self-calibrating sine-shaping current DAC on SKY130 for the IF path of the pulse modulator of a superconducting-qubit controller. An 8-bit triangular phase word at 250 MS/s selects one of 16 nonuniform current steps, Δk = (cos(kπ/16) − cos((k+1)π/16))/2 of the 4 mA differential full scale, and a 16-way divider of equal cascode units interpolates the selected step by the four LSBs. Each cell has a 4-bit trim source, which a successive-approximation search sets against a long-channel replica at start-up. It runs from 1.62 to 1.98 V over 0 to 85 C into a doubly terminated 50 ohm load.
+
+```
+ IREF, FS[7:0] -> logic FS override -> bias -VBN,VBC-+-> array: 16 cells + trims -X[15:0]-> steer x16 -> OUT, OUTB
+                                                      |        ^ TRIM[63:0]                      | MID  | CAL bus
+                                                      +-> replica, 8 branches -> CAL <-----------)------+
+ WORD[7:0], CLK -> logic decode -> A,M,L -> retiming flops          divider x16 <-MID --+         comparator -> CMP
+ CLK_CAL, RST_N, CAL_EN -> logic search -> CALSEL, REPSEL, TRIM, PRE, STB               OUT, OUTB      |
+ READY, CAL_ERR <- logic <-------------------------------------------------------------------------- CMP
+```
+
+Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the divider, and the rest on OUTB, so I_OUT + I_OUTB = I_FS at every code.
+
+Results
+-------
+
+Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated where the bench has it). No block is drawn yet, so none is from an extracted layout, and the error model is not built yet.
+
+RESULTS_TABLE
+
+Rows not met, or not built yet, are listed with their reason in `signoff/pending`, which CI prints.
+
+Use
+---
+
+On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Verilator, Icarus, Yosys and `signoff` on the PATH), from the project root:
+
+    make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
+    make check     # unit and co-simulation tests, then `signoff run` on every configuration
+
+`make check` is the test command that CI runs. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks recorded in doc/verification.rst.
+
+Sign-off
+--------
+
+The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this design today.
+
+The locked limits are `signoff/dalsine.limits.toml`, an unchanged copy of the specification's limits, and `signoff/dalsine.toml` adds the benches and the blocks.
+
+Layout of the project
+---------------------
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and dalsine_core.spice connecting them |
+| rtl/ | the logic in SystemVerilog, and the wrapper for ngspice's d_cosim |
+| benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit |
+| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles) and the stimulus generators |
+| tests/ | pytest tests, and their own inputs in tests/cases/ |
+| doc/ | block references, the design review, verification records, and a note for each design failure |
+| tools/ | the co-simulation build and the device count |
+
+Simulation cost
+---------------
+
+DEVICE_TABLE
+
+Python packages: numpy, scipy and matplotlib (installed from PyPI by CI), pytest for the tests.
