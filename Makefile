@@ -40,5 +40,19 @@ play top: build
 step substep cmp: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# design-review runs, recorded in doc/verification.rst
+dr1: build
+	$(PYTHON) tools/dr1.py
+
+dr2:
+	mkdir -p build/dr2
+	cd benches && ngspice -b replica_repsel.sp > ../build/dr2/run.log 2>&1
+	grep -E '^branch' build/dr2/run.log
+
+dr3: build
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim $(CONFIG) cmp --corner $$corner --samples 20 --at launch_delay=1e-9 || exit 1; \
+	done
+
 clean:
 	rm -rf build spec

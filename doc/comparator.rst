@@ -292,7 +292,7 @@ Branch changes (design review DR2). benches/replica_repsel.sp holds the bias blo
 with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search: 16 wait cycles
 on branch 0, then each branch for two cells of 9 cycles. It prints each branch's DC current into
 CAL and the largest difference between that current and its mean over any of the branch's eight
-integration windows. At tt every branch is within 0.5 nA (goal 20 nA). The same run at 1.62 V, ss,
+integration windows. At tt every branch is within 0.7 nA (goal 20 nA). The same run at 1.62 V, ss,
 0 C gives at most 6.7 nA (branch 1).
 
 Replica mismatch. A 100-sample run of the eight branches at tt, on an ideal VBN so that the bias
@@ -307,9 +307,9 @@ they move by −0.8% and +1.0%. The cells are all L = 2 µm, so this spread of u
 calibrated steps. Equal lengths in every branch remove it, but at the area that branch 0 needs they
 put about 50 pF on VBN.
 
-The dummy is matched to the CAL load of the cmp testbench. In dalsine_core the cell CAL switches
-are 1.92 to 19.51 µm wide (200 µm in all, against 64 µm here). That adds about 90 fF, puts CAL
-over the 200 fF budget and leaves the dummy unmatched.
+The dummy is matched to the CAL load of the cmp testbench, 16 cell CAL switches of 4 µm. In
+dalsine_core the cell CAL switches are sized at 50 µA/µm, 1.0 to 7.8 µm wide and 81 µm in all, so
+the core's CAL bus carries about 8 fF more than the dummy.
 
 The random offset at fast_hot is over the 10 mV budget at 3 sigma.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the requirements and the plan, and who worked concrete cases through it. Each fault they showed is listed here with its fix and with the test or run that covers it. Where that test comes with a later part, the row says so.
+The architecture was reviewed before design work by readers who had only the requirements and the architecture, and who worked concrete cases through it. Each fault they showed is listed here with its fix and with the test or run that covers it. Where that test comes with a later part, the row says so.
 
 .. list-table::
    :header-rows: 1

@@ -2,8 +2,8 @@
 
 * trim bias, a quarter of the cell density
 xtb1 TBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.953 l=2 ad=0.566 as=0.566 pd=4.486 ps=4.486 ; 12.5 ua at the cell density
-xtb2 TBP TBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtb3 VBT TBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb2 TBP TBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror, l = 1 for matching
+xtb3 VBT TBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1:1
 xtb4 VBT VBT VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 0.78 ua/um sets the trim lsb
 xcbt VSS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ; moscap
 
@@ -30,22 +30,22 @@ xc15 VSS VBN VBC VBT TRIM60 TRIM61 TRIM62 TRIM63 X15 dalsine_array_cell wq=1.611
 .subckt dalsine_array_cell VSS VBN VBC VBT T0 T1 T2 T3 X wq=1 wt=0.5 wc=3
 
 * source in four quarters, 92% of the step; 0.23 um added for the narrow-width loss
-xq0 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58}
-xq1 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58}
-xq2 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58}
-xq3 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58}
+xq0 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58} ; quarter, l = 2 for matching and output resistance
+xq1 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58} ; quarter
+xq2 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58} ; quarter
+xq3 S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={wq} l=2 ad={wq*0.29} as={wq*0.29} pd={2*wq+0.58} ps={2*wq+0.58} ; quarter
 
 * binary trim, 1% of the step a code
-xt0 D0 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58}
-xs0 S T0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xt1 D1 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=2
-xs1 S T1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xt2 D2 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=4
-xs2 S T2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xt3 D3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=8
-xs3 S T3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xt0 D0 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} ; lsb, 0.78 ua/um at vbt
+xs0 S T0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum switch, drop under 5 mv
+xt1 D1 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=2 ; 2 lsb
+xs1 S T1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs0
+xt2 D2 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=4 ; 4 lsb
+xs2 S T2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs0
+xt3 D3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={wt} l=1 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} m=8 ; 8 lsb
+xs3 S T3 D3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs0
 
-* cascode, about 0.15 v overdrive
-xk X VBC S VSS sky130_fd_pr__nfet_01v8 w={wc} l=0.5 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58}
+* cascode
+xk X VBC S VSS sky130_fd_pr__nfet_01v8 w={wc} l=0.5 ad={wc*0.29} as={wc*0.29} pd={2*wc+0.58} ps={2*wc+0.58} ; 0.09 um/ua, about 0.18 v overdrive
 
 .ends dalsine_array_cell

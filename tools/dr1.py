@@ -9,7 +9,7 @@ from model import measure  # noqa: E402
 from model.records import read_table  # noqa: E402
 
 CONFIG = "signoff/dalsine.toml"
-RUN = Path("build/signoff/dalsine.sim.step/spec/step/tt")
+RUNS = Path("build/signoff/dalsine.sim.step/spec/step")
 KEEP = Path("build/dr1")
 DELAYS = ("0", "1.5e-9")
 UP_EDGE = 407.05e-9
@@ -30,9 +30,13 @@ def run(delay):
     if result.returncode != 0:
         sys.stderr.write(result.stderr)
         raise SystemExit(f"dr1: step at logic_delay={delay} failed")
+    # signoff names the run folder after the corner and the --at values
+    made = sorted(RUNS.glob("tt_logic_delay_*"), key=lambda path: path.stat().st_mtime)
+    if not made:
+        raise SystemExit(f"dr1: no run folder under {RUNS}")
     folder = KEEP / delay
     shutil.rmtree(folder, ignore_errors=True)
-    shutil.copytree(RUN, folder)
+    shutil.copytree(made[-1], folder)
     return folder
 
 
