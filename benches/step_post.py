@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -7,26 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure  # noqa: E402
+from model.environment import run_folder, supply  # noqa: E402
 from model.records import read_table  # noqa: E402
 
 COLUMNS = ["time", "clk", "outp", "outn"]
 EDGE_TOLERANCE = 0.5e-9
 # far-end full-scale step is about 200 mV, so a tenth of it means the outputs never switched
 MIN_STEP = 0.02
-
-
-def supply(option):
-    text = option if option is not None else os.environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise ValueError("supply unknown: set SIGNOFF_VDD or give --vdd")
-    return float(text)
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return folder
 
 
 def figures(folder, up, down, window, vdd):

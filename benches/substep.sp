@@ -38,16 +38,27 @@ xloadn OUTB FARN VDD dalsine_load
 set num_threads=1
 save i(viout) i(vioutb)
 tran 1n 10.26u
+let last = time[length(time) - 1]
+if last < 10.26u
+  echo "error: transient stopped at $&last s"
+  quit 1
+end
 
-* each code read over the 5 ns before the next retiming edge
+* each code read over the 5 ns before the next retiming edge; a failed meas leaves its old value or zero, so each starts from 1 a and both fail
 let iout_code = vector(256)
 let ioutb_code = vector(256)
 let code = 0
 while code < 256
   let from = 55n + code*40n
   let to = 60n + code*40n
+  let iout_avg = 1
+  let ioutb_avg = 1
   meas tran iout_avg avg i(viout) from=$&from to=$&to
   meas tran ioutb_avg avg i(vioutb) from=$&from to=$&to
+  if iout_avg = 1 | ioutb_avg = 1 | iout_avg = 0 | ioutb_avg = 0
+    echo "error: output current not measured at code $&code"
+    quit 1
+  end
   let iout_code[code] = -iout_avg
   let ioutb_code[code] = -ioutb_avg
   let code = code + 1

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -8,16 +7,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from model import measure, transfer  # noqa: E402
+from model.environment import run_folder  # noqa: E402
 from model.records import RecordError, read_table  # noqa: E402
 
 COLUMNS = ["code", "iout", "ioutb"]
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise ValueError("SIGNOFF_DIR is not set")
-    return folder
 
 
 def figures(folder):

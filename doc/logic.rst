@@ -149,10 +149,10 @@ named for an edge holds from that edge to the next.
      - see below
    * - 162 to 169
      - FS restore, 8 cycles
-     - ``fsi`` follows FS, ``calsel`` 0, ``repsel`` branch 0
+     - ``fsi`` follows FS, ``calsel`` 0, ``repsel`` branch 0, ``calen`` 0
    * - 170 on
      - ready
-     - ``ready`` 1, ``calen`` 0, ``repsel`` 0, ``fsi`` follows FS
+     - ``ready`` 1, ``repsel`` 0, ``fsi`` follows FS
 
 READY therefore rises at edge 170, which is 2 + 16 + 16 × 9 + 8 = 170 cycles after edge 0.
 

@@ -88,6 +88,7 @@ module dalsine_search (
                     end else begin
                         phase <= RESTORE;
                         fsi   <= fs;
+                        calen <= 1'b0;
                     end
                 end
 
@@ -119,11 +120,14 @@ module dalsine_search (
                         count <= '0;
                         pre   <= 1'b1;
                         stb   <= 1'b0;
+                        // the replica goes off with the fs restore, so the kick its sources give
+                        // VBN has the 8 restore cycles to settle before READY
                         if (order == 4'd15) begin
                             phase  <= RESTORE;
                             calsel <= '0;
                             repsel <= 8'd1;
                             fsi    <= fs;
+                            calen  <= 1'b0;
                         end else begin
                             order  <= next_order;
                             calsel <= cell_select(next_index);
@@ -141,7 +145,6 @@ module dalsine_search (
                     if (count == RESTORE_LAST) begin
                         phase  <= DONE;
                         repsel <= '0;
-                        calen  <= 1'b0;
                         ready  <= 1'b1;
                     end else begin
                         count <= count + 4'd1;

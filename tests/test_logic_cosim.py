@@ -129,9 +129,9 @@ def reference(cmp_before, cal_en=True, count=READY_EDGE + 6):
                 state.update(calsel=1 << cell, repsel=1 << min(cell, 15 - cell),
                              pre=int(cycle % 2 == 0), stb=int(cycle % 2 == 1))
         if k >= restore:
-            state["fsi"] = FS_PINS
+            state.update(fsi=FS_PINS, calen=0)
         if k >= ready:
-            state.update(repsel=0, calen=0, ready=1)
+            state.update(repsel=0, ready=1)
         state.update(codes=list(codes), cal_err=cal_err)
         states.append(state)
     return states
