@@ -12,9 +12,10 @@
 + TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63
 + FSI0 FSI1 FSI2 FSI3 FSI4 FSI5 FSI6 FSI7
 + PRE STB CALEN READY CAL_ERR
-+ params: logic_delay=0 cosim_library="$ROOT/build/cosim/dalsine_cosim.so"
 
 * every bus is listed msb first, as d_cosim maps the first node of a vector to its msb
+* the d_cosim model logic_core is defined by the deck, because ngspice lowercases a string
+* parameter passed into a subcircuit and the library path can hold capitals
 * the bridges are referred to node 0, so VSS must be ground
 
 * inputs
@@ -71,8 +72,6 @@ adac [d_a15 d_a14 d_a13 d_a12 d_a11 d_a10 d_a9 d_a8 d_a7 d_a6 d_a5 d_a4 d_a3 d_a
 * threshold at half the supply, 1 ps so that the bridge adds no delay of its own
 .model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12
 
-* d_cosim needs a delay of at least 1 ps, so logic_delay=0 gives 1 ps
-.model logic_core d_cosim simulation={cosim_library} delay={max(logic_delay, 1e-12)}
 
 * 100 ps edges like a strong standard cell, where the bridge default is 1 ns
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}

@@ -6,6 +6,8 @@ dalsine top: reset, calibration and the 20.5 mhz tone
 .include $ROOT/benches/tone_words.inc
 
 .param logic_delay=0
+* d_cosim needs a delay of at least 1 ps, so logic_delay=0 gives 1 ps
+.model logic_core d_cosim simulation="$ROOT/build/cosim/dalsine_cosim.so" delay={max(logic_delay, 1e-12)}
 
 * xspice devices cut trtol to 1 by default, which doubles the time points for no accuracy the figures need
 .option xtrtol=7 klu
@@ -47,7 +49,6 @@ xlogic VDD 0 CKD CKC RST_N CAL_EN CMP
 + TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47
 + TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63
 + FSI0 FSI1 FSI2 FSI3 FSI4 FSI5 FSI6 FSI7 PRE STB CALEN READY CAL_ERR dalsine_logic_cosim
-+ cosim_library="$ROOT/build/cosim/dalsine_cosim.so" logic_delay={logic_delay}
 
 xdut VDD 0 OUTI OUTBI IREF CLK CLK_CAL CKD CKC CMP
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15

@@ -1,5 +1,8 @@
 logic co-simulation, search with the comparator high
 .param vdd=1.8
+.param logic_delay=0
+* d_cosim needs a delay of at least 1 ps, so logic_delay=0 gives 1 ps
+.model logic_core d_cosim simulation="$ROOT/build/cosim/dalsine_cosim.so" delay={max(logic_delay, 1e-12)}
 .include "$ROOT/benches/dalsine_logic_cosim.inc"
 
 * supply, clocks and reset
@@ -25,7 +28,7 @@ xdut vdd 0 ckd ckc rst_n cal_en cmp
 + trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59 trim60 trim61 trim62 trim63
 + fsi0 fsi1 fsi2 fsi3 fsi4 fsi5 fsi6 fsi7
 + pre stb calen ready cal_err
-+ dalsine_logic_cosim logic_delay=0 cosim_library="$ROOT/build/cosim/dalsine_cosim.so"
++ dalsine_logic_cosim
 
 .control
 set num_threads=1
