@@ -8,9 +8,25 @@ Retiming against the logic's output delay (DR1)
 
 ``make dr1`` runs the step bench at typical twice, with the co-simulation's output delay at 0 and at 1.5 ns (``signoff sim signoff/dalsine.toml step --corner tt --at logic_delay=...``), and compares the 50% crossings of three switch gates (cell 7 to OUT and to OUTB, divider unit 0 to OUT) at the up and the down step. The goal is a shift of at most 10 ps.
 
-DR1_RESULT
+.. list-table:: make dr1, schematic, tt
+   :header-rows: 1
 
-The top bench was not run at 1.5 ns, because a top run takes about TOP_MINUTES minutes. The step bench moves every switch of the array at both steps, so it exercises the same retiming path.
+   * - Output delay
+     - settle_ns
+     - Up step (ns)
+     - Down step (ns)
+   * - 0
+     - 1.530
+     - 1.484
+     - 1.530
+   * - 1.5 ns
+     - 1.531
+     - 1.485
+     - 1.531
+
+The worst shift of a switch-gate crossing between the two runs was 2.1 ps, against the goal of 10 ps. These runs were made before CALEN moved to the FS restore, which changed the step bench's settling at typical by 0.01 ns.
+
+The top bench was not run at 1.5 ns, because a top run takes 17 to 21 minutes of CPU. The step bench moves every switch of the array at both steps, so it exercises the same retiming path.
 
 Replica branch changes (DR2)
 ----------------------------
@@ -25,4 +41,55 @@ Late comparator enables (DR3)
 Bench runs
 ----------
 
-BENCH_RUNS
+The runs below were made with ``signoff sim`` while the design was brought up, one bench at one corner, all on the schematic. The README's results come from the whole ``signoff run`` of CI. One change fell between these runs: the logic now turns the replica off at the FS restore rather than at READY. The column "Logic" says which version a run used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+     - CPU (min)
+     - Logic
+   * - top
+     - tt
+     - ready_cycles 171, sfdr_db 52.1, power_mw 8.73
+     - 21.1
+     - replica off at READY
+   * - top
+     - slow_cold
+     - ready_cycles 171, sfdr_db 49.0, power_mw 7.47
+     - 18.6
+     - replica off at READY
+   * - top
+     - fast_hot
+     - ready_cycles 171, sfdr_db 52.0, power_mw 9.82
+     - 16.6
+     - replica off at the FS restore
+   * - step
+     - tt
+     - settle_ns 1.52
+     - 3.2
+     - replica off at the FS restore
+   * - step
+     - slow_cold
+     - settle_ns 1.77 (2.81 before the change)
+     - 3.5
+     - replica off at the FS restore
+   * - step
+     - fast_hot
+     - settle_ns 1.58
+     - about 4
+     - replica off at READY
+   * - substep
+     - tt
+     - error_lsb 0.018
+     - 13.6
+     - none in the bench
+   * - substep
+     - slow_cold
+     - error_lsb 0.019
+     - 13.0
+     - none in the bench
+
+The substep bench drives the decoded inputs from bench sources and has no logic. The cmp runs with 20 mismatch samples at each corner are listed in the comparator reference.

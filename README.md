@@ -19,7 +19,22 @@ Results
 
 Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated where the bench has it). No block is drawn yet, so none is from an extracted layout, and the error model is not built yet.
 
-RESULTS_TABLE
+The figures come from the whole `signoff run` in CI (`make check`). The comparator row holds 20 mismatch samples at each corner, and the worst sample is given.
+
+| Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
+|---|---|---|---|---|---|
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 52.1 dB | 49.0 dB | 52.0 dB | top |
+| READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
+| Power playing the tone | ≤ 18 mW at tt | 8.73 mW | 7.47 mW | 9.82 mW | top |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.52 ns | 1.77 ns | 1.34 ns | step |
+| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.019 | | substep |
+| Comparator trip point from the replica, 20 samples | ≤ 192 nA | 122 nA | 97 nA | 134 nA | cmp |
+
+READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8 for the FS restore, plus the launching edge. The calibrated step errors, the model's SFDR over mismatch and its agreement with the transistors, the logic bench and reset test, and the flow are not built yet.
+
+![tone at typical](doc/top_tt.png)
+
+![tone at slow_cold](doc/top_slow_cold.png)
 
 Rows not met, or not built yet, are listed with their reason in `signoff/pending`, which CI prints.
 
@@ -31,7 +46,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
-`make check` is the test command that CI runs. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks recorded in doc/verification.rst.
+`make check` is the test command that CI runs. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
 
 Sign-off
 --------
@@ -56,6 +71,15 @@ Layout of the project
 Simulation cost
 ---------------
 
-DEVICE_TABLE
+The whole circuit (dalsine_core) holds 1417 transistors and MOS capacitors (`python3 tools/device_count.py`), and the logic is co-simulated as a Verilator library. CPU times are for one ngspice thread on this project's machine, from `signoff sim` runs at typical while the design was brought up (Verification records, Bench runs).
+
+| Bench | Holds | Simulated | CPU at tt |
+|---|---|---|---|
+| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 21 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 3.2 min |
+| substep | dalsine_core with the decoded inputs from bench sources, output load | 10.26 us, one code every 40 ns | 13.6 min |
+| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | 11 s a sample |
+
+The top bench holds the sample clock still through the search, which halved its run time (design note "Top bench over its time limit"). CI ran `signoff run` in 16.6 minutes of wall time on 8 cores, with the three top runs in parallel.
 
 Python packages: numpy, scipy and matplotlib (installed from PyPI by CI), pytest for the tests.
