@@ -58,7 +58,7 @@ xq2n QB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 .ends launch_flop
 
 * replica with branch 0 selected, calen high
-xrep VDD 0 VBN VPRE VDD VDD 0 0 0 0 0 0 0 CAL dalsine_replica
+xrep VDD 0 VBN VBC VPRE VDD VDD 0 0 0 0 0 0 0 CAL dalsine_replica
 
 * comparator, cmp into a logic input and its wire
 xcmp VDD 0 CAL VPRE CKC PRE STB VDD CMP dalsine_comparator

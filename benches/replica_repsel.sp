@@ -14,7 +14,7 @@ xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
 * cal held at vpre; vmeas carries the replica current
 ehold HOLD 0 VPRE 0 1
 vmeas CAL HOLD 0
-xrep VDD 0 VBN VPRE VDD REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
+xrep VDD 0 VBN VBC VPRE VDD REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
 
 * repsel as the logic drives it: 16 wait cycles on branch 0 from the rising edge at 10 ns, then 9 cycles
 * a cell in the order 0, 15, 1, 14, ..., so branch b is selected at 330 + 360b ns; 100 ps edges through 2 kohm

@@ -27,8 +27,8 @@ xpn VBN NFS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 xpc VBC NFS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 ; 1:4 into the vbc diode
 
 * cascoded vbn diode
-xnd NDS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.113 l=2 ad=1.4828 as=1.4828 pd=10.806 ps=10.806 m=4 ; 1/32 of the array at the cell density
-xndc VBN VBC NDS VSS sky130_fd_pr__nfet_01v8 w=11.25 l=0.5 ad=3.2625 as=3.2625 pd=23.08 ps=23.08 ; cell cascode density, so vds matches
+xnd NDS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=45.556 l=2 nf=28 ad=6.61 as=7.08 pd=16.24 ps=19.5 ; 28 cell fingers of 1.627 um, the cell density at fs 160
+xndc VBN VBC NDS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=28 ad=4.06 as=4.35 pd=8.12 ps=10.7 ; the cells' cascode finger, one a source finger, so vds matches
 
 * cascode bias
 xbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; vgs near 1.25 v at 31 ua
