@@ -10,6 +10,9 @@ from model.environment import run_folder, supply  # noqa: E402
 from model.records import read_table  # noqa: E402
 
 COLUMNS = ["time", "clk_cal", "rst_n", "ready", "outp", "outn", "ivdd"]
+TRIM_COLUMNS = ["time", "cal_err"] + [f"trim_{bit}" for bit in range(64)]
+RESET_READ = 55e-9
+CODE_CENTRE = 8
 
 
 def figures(folder, start, vdd):
@@ -21,11 +24,28 @@ def figures(folder, start, vdd):
     output = table["outn"] - table["outp"]
     record = sfdr.resample_window(time, output, start)
 
-    return {
+    results = {
         "ready_cycles": measure.ready_cycles(time, table["clk_cal"], table["rst_n"], table["ready"], vdd),
         "sfdr_db": sfdr.sfdr_db(record),
         "power_mw": measure.power_mw(time, table["ivdd"], vdd, start, stop),
     }
+    results.update(calibration(folder, vdd))
+    return results
+
+
+def calibration(folder, vdd):
+    table = read_table(Path(folder) / "top_trims.txt", TRIM_COLUMNS)
+    time = table["time"]
+    trims = [table[f"trim_{bit}"] for bit in range(64)]
+
+    # a corrupted interface shows first as a trim off code 8 while RST_N is low
+    reset = measure.trim_codes(time, trims, vdd, RESET_READ)
+    final = measure.trim_codes(time, trims, vdd, time[-1])
+
+    results = {"reset_codes_off": sum(code != CODE_CENTRE for code in reset),
+               "cal_err": measure.logic_level(time, table["cal_err"], vdd, time[-1])}
+    results.update({f"code_{cell}": code for cell, code in enumerate(final)})
+    return results
 
 
 def main(argv=None):

@@ -174,3 +174,23 @@ def crossing_shift_ps(reference, other, level, edges):
         second = first_crossing(other["time"], other[column], level, after, rising)
         worst = max(worst, abs(second - first) * 1e12)
     return worst
+
+
+def logic_level(time, value, vdd, at):
+    time, value = _trace(time, value)
+    if not time[0] <= at <= time[-1]:
+        raise RecordError(f"record spans {time[0]:.6g} to {time[-1]:.6g} s, not {at:.6g} s")
+    level = float(np.interp(at, time, value)) / vdd
+    if level < 0.2:
+        return 0
+    if level > 0.8:
+        return 1
+    raise MeasureError(f"level {level:.3f} of the supply at {at:.6g} s is neither low nor high")
+
+
+def trim_codes(time, trims, vdd, at):
+    trims = list(trims)
+    if len(trims) % 4 or not trims:
+        raise RecordError(f"trim bits come in fours, got {len(trims)}")
+    bits = [logic_level(time, trim, vdd, at) for trim in trims]
+    return [sum(bits[4 * cell + bit] << bit for bit in range(4)) for cell in range(len(bits) // 4)]
