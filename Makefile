@@ -1,12 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/dalsine.toml
 CORNER ?= tt
+JOBS ?= 2
 
 COSIM := build/cosim/dalsine_cosim.so
 RTL := $(wildcard rtl/*.sv)
 GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
-.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 clean
+.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep clean
 
 all: build
 
@@ -53,6 +54,23 @@ dr3: build
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim $(CONFIG) cmp --corner $$corner --samples 20 --at launch_delay=1e-9 || exit 1; \
 	done
+
+# trim search replayed over 20 mismatch samples at three corners, recorded in doc/verification.rst
+# the corners run one after another, each in its own folder; a corner with failed runs does not
+# stop the others, and the summary lists the failures before the target fails
+CALSWEEP_CORNERS := tt slow_cold fast_hot
+CALSWEEP_SAMPLES := 20
+
+calsweep:
+	rm -rf build/calsweep
+	status=0; \
+	for corner in $(CALSWEEP_CORNERS); do \
+		signoff sim $(CONFIG) calibration --corner $$corner --samples $(CALSWEEP_SAMPLES) \
+			-j $(JOBS) --out build/calsweep/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m model.calsweep --samples $(CALSWEEP_SAMPLES) \
+		$(foreach corner,$(CALSWEEP_CORNERS),$(corner)=build/calsweep/$(corner)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec
