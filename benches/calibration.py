@@ -51,13 +51,16 @@ def write_decks(folder):
 
 
 def simulate(folder):
+    # the two streams go to separate files, since ngspice's notes on stderr can split a printed line
     driver = write_decks(folder)
     log = folder / "calibration.log"
-    with open(log, "w") as output:
+    messages = folder / "calibration.messages"
+    with open(log, "w") as output, open(messages, "w") as notes:
         status = subprocess.run(["ngspice", "-b", driver.name], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT).returncode
+                                stdout=output, stderr=notes).returncode
     if status != 0:
-        raise ValueError(f"ngspice exited with status {status}, see {log}")
+        raise ValueError(f"ngspice exited with status {status}, see {log} and {messages}")
+    calibration.check_messages(messages.read_text())
     return log.read_text()
 
 

@@ -31,6 +31,12 @@ def _number(text, line_number):
     return value
 
 
+def check_messages(text):
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        if _ERROR.match(line):
+            raise RecordError(f"line {line_number}: simulator reported {line.strip()!r}")
+
+
 def parse_log(text):
     cells = np.full((search.CELLS, search.CODES), np.nan)
     branches = np.full(search.BRANCHES, np.nan)
@@ -39,8 +45,7 @@ def parse_log(text):
 
     for line_number, raw in enumerate(text.splitlines(), start=1):
         line = raw.strip()
-        if _ERROR.match(line):
-            raise RecordError(f"line {line_number}: simulator reported {line!r}")
+        check_messages(line)
 
         if match := _CODE.match(line):
             code = int(match.group(1))

@@ -130,3 +130,9 @@ def test_trip_offset_is_reported_in_na():
 def test_format_keeps_integers_and_six_digits():
     text = calibration.format_figures({"steps_ok": 1, "step_error_pct": 0.123456789, "code_3": 12})
     assert text == "steps_ok = 1\nstep_error_pct = 0.123457\ncode_3 = 12\n"
+
+
+def test_simulator_notes_pass_and_errors_fail():
+    calibration.check_messages("Note: Starting dynamic gmin stepping\nWarning: Pdibl2 = -0.0026 is negative.\n")
+    with pytest.raises(RecordError, match="line 2: simulator reported"):
+        calibration.check_messages("Note: Starting dynamic gmin stepping\nError: &i(vcell$cell): no such variable.\n")
