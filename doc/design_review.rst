@@ -21,7 +21,7 @@ The architecture was reviewed before design work by readers who had only the req
      - One PMOS mirror for all replica branches is either inaccurate (0.5% sigma at cells 0 and 15) or too slow after a branch change (1 to 3 uA off in the MSB window).
      - high
      - Each branch has its own PMOS mirror, kept on through the search and switched by REPSEL between CAL and a diode load near VPRE. Cells are taken in the order 0, 15, 1, 14 to 7, 8, and branch 0 is selected through the bias wait.
-     - ``make dr2``: replica transient stepping REPSEL in search order at typical. The 20-sample replica run at every corner comes with the model.
+     - ``make dr2``: replica transient stepping REPSEL in search order at typical. ``make calsweep``: every branch into CAL at VPRE, 20 samples at each of three corners.
    * - DR3
      - A precharge enable launched by the same rising edge arrives 0.3 to 1 ns late and opens a runt precharge in mid-integration.
      - medium

@@ -31,12 +31,100 @@ The top bench was not run at 1.5 ns, because a top run takes 17 to 21 minutes of
 Replica branch changes (DR2)
 ----------------------------
 
-``make dr2`` runs benches/replica_repsel.sp, which holds the bias block and the replica with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search. At typical every branch's current over each of its integration windows is within 0.7 nA of its DC value (goal 20 nA). The same deck at ss, 1.62 V, 0 C gives at most 6.7 nA (branch 1). The 20-sample replica run at every corner is part of the error model and is not built yet.
+``make dr2`` runs benches/replica_repsel.sp, which holds the bias block and the replica with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search. At typical every branch's current over each of its integration windows is within 0.7 nA of its DC value (goal 20 nA). The same deck at ss, 1.62 V, 0 C gives at most 6.7 nA (branch 1). The 20-sample run of every branch at three corners is part of the calibration sweep below.
 
 Late comparator enables (DR3)
 -----------------------------
 
 ``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. The precharge gate stays below 1 mV from 0.5 ns after the falling edge that starts the integration to the strobe at every corner, and the ranges of offset_na equal those with no launch delay within one search step (6.25 nA). The comparator row is met in both cases. The figures are in the comparator reference.
+
+Calibration over mismatch
+-------------------------
+
+The calibration bench replays the logic's trim search on currents taken from the blocks at one corner and mismatch sample. It is a command bench of signoff/dalsine.toml (benches/calibration.py), which puts the corner's models and the blocks in front of two decks and runs both in one ngspice process:
+
+* benches/calibration.sp holds the bias block with FSI at 160, the array and the replica. Each cell's X node goes through a CAL switch sized as in the core (50 µA/µm of its design step, at least 1 µm) into its own meter on a copy of VPRE, and CAL goes into a meter on the same copy. The deck takes one operating point at each of the 16 trim codes, every cell at the same code since the cells share only gate nodes, and one for each replica branch.
+* benches/cmp.sp, unchanged, finds the comparator's trip point against branch 0 by its eight comparisons. With the same seed it draws the same mismatch as the cmp bench, so the trip point is that bench's for the same sample.
+
+model/search.py replays the search of the logic (rtl/dalsine_search.sv) on these currents. It takes the cells in the order 0, 15, 1, 14 to 7, 8, compares cell i with branch b = position / 2, starts from the trial code 1000 and keeps each bit when CMP is 0, MSB first. CMP is 1 when the cell's current exceeds its branch by more than the signed trip point, which is the bench current at which the decision changes less the replica current. CAL_ERR is set when a final code is 0 or 15, as in the logic. A cell current that does not rise with every code, a missing or non-finite current, or a trip point at the end of the bisection window fails the run.
+
+.. list-table:: Figures of the calibration bench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - step_error_pct
+     - worst over the 16 cells of \|(I_k / ΣI) / Δk − 1\| with the replayed codes, ΣI over the 16 trimmed cells
+   * - steps_ok, steps_ok_tight
+     - 1 when step_error_pct is within 1.5% or within 0.75%
+   * - cal_err
+     - 1 when a final code is 0 or 15
+   * - margin_steps
+     - the continuous code at which a cell meets its branch plus the trip point, as a distance in trim steps from the nearer end of 0 to 15, worst cell (negative when outside the range)
+   * - trip_offset_na
+     - the signed trip point
+   * - replica_b0_ua to replica_b7_ua
+     - each branch into CAL held at VPRE
+   * - worst_step, code_0 to code_15
+     - the cell with the worst step error, and the final codes
+
+``make calsweep`` runs ``signoff sim signoff/dalsine.toml calibration --corner CORNER --samples 20 -j 2 --out build/calsweep/CORNER`` at tt, slow_cold and fast_hot, one corner after another, and model/calsweep.py summarises the runs. Every figure is from the schematic of the blocks as they are in this tree. A run that fails counts against both step limits. The worst step error and margin are over the runs that finished.
+
+.. list-table:: make calsweep, schematic, 20 samples a corner
+   :header-rows: 1
+
+   * - Corner
+     - Failed runs
+     - Steps within 1.5%
+     - Within 0.75%
+     - Worst step error
+     - Worst margin (trim steps)
+     - CAL_ERR
+   * - tt, 1.8 V, 27 C
+     - 6
+     - 12 of 20
+     - 3 of 20
+     - 1.96%
+     - 2.00
+     - 0 of 14
+   * - slow_cold, 1.62 V, 0 C
+     - 6
+     - 0 of 20
+     - 0 of 20
+     - 8.16%
+     - −23.1
+     - 14 of 14
+   * - fast_hot, 1.98 V, 85 C
+     - 3
+     - 6 of 20
+     - 0 of 20
+     - 2.01%
+     - −1.52
+     - 17 of 17
+
+The sweep fails at every corner. Samples 3, 8, 11, 15, 17 and 18 fail at tt and slow_cold, and samples 3, 8 and 18 at fast_hot, because the current of a cell falls from trim code 7 to code 8 (by up to 1.55 trim steps), almost always in cell 0 or 15 (design note "Trim not monotonic at the major carry"). At slow_cold every finished run raises CAL_ERR: cells 0, 1 and 15 end at code 15, cell 14 at 14 or 15, and the worst error, 5.5 to 8.2%, is that of cell 0 or 15. At fast_hot every finished run raises CAL_ERR with cell 15 at code 0 and cell 0 at 0 or 1, and the worst errors, 1.1 to 2.0%, lie in cells 0 to 2 and 13 to 15. Both come from cells and replica that move apart over the corners, in level and in the replica's shape (design note "Cells and replica apart over the corners"). At tt the search stays within its range, and the two runs over 1.5% end with their worst cell at code 7, next to the major carry.
+
+Without mismatch (``signoff sim signoff/dalsine.toml calibration --corner CORNER``) the bench gives a worst step error of 0.45% at tt, 6.14% at slow_cold and 1.67% at fast_hot, with margins of 4.55, −12.6 and −0.04 trim steps, and CAL_ERR at slow_cold and fast_hot.
+
+.. list-table:: Replica branches over mismatch, sigma over mean (%), same runs
+   :header-rows: 1
+
+   * - Corner
+     - Branch current, bias block included
+     - Share of the eight branches
+   * - tt
+     - 6.89 to 7.24
+     - 0.12 to 0.33
+   * - slow_cold
+     - 6.55 to 6.94
+     - 0.12 to 0.34
+   * - fast_hot
+     - 7.27 to 7.58
+     - 0.17 to 0.29
+
+The branch currents spread by about 7% together, because VBN does. The bias block builds its reference diode, FS mirror, PMOS mirror and VBN diode from m copies, and m copies share one mismatch draw, so each of those devices mismatches as one small device. Cells and replica both follow VBN, but not by the same amount while they differ in geometry: at fast_hot the worst margin correlates with branch 0's current at −0.86. The share of the eight branches leaves out what moves every branch alike, and shows the replica's own mismatch near the budget of 0.3% (0.34% at most, branch 1 at slow_cold). That share also takes out a little of each branch's own spread.
+
+A sample took 14 to 18 s of CPU (user time of the whole sweep divided by its runs, with the machine shared and other simulations running beside it), most of it in the cmp testbench's eight transients. The bench's time limit is 2 minutes.
 
 Bench runs
 ----------

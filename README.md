@@ -47,6 +47,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
 `make check` is the test command that CI runs. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch).
 
 Sign-off
 --------
@@ -79,6 +80,7 @@ The whole circuit (dalsine_core) holds 1417 transistors and MOS capacitors (`pyt
 | step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 3.2 min |
 | substep | dalsine_core with the decoded inputs from bench sources, output load | 10.26 us, one code every 40 ns | 13.6 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | 11 s a sample |
+| calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | 14 to 18 s a sample |
 
 The top bench holds the sample clock still through the search, which halved its run time (design note "Top bench over its time limit"). CI ran `signoff run` in 16.6 minutes of wall time on 8 cores, with the three top runs in parallel.
 
