@@ -75,7 +75,7 @@ rsel4 RS4 REPSEL4 2k
 rsel5 RS5 REPSEL5 2k
 rsel6 RS6 REPSEL6 2k
 rsel7 RS7 REPSEL7 2k
-xrep VDD 0 VBN VPRE VDD REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
+xrep VDD 0 VBN VBC VPRE VDD REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
 vreplica CAL HOLDX 0
 
 .control

@@ -39,7 +39,7 @@ xen G CALEN S VSS sky130_fd_pr__nfet_01v8 w={r*wen} l=0.15 ad={r*wen*0.29} as={r
 * the input side has its own copy of the steering switch, so both mirror devices see the same drain voltage
 xmd1 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w={r*wmir/2} l={lmir} nf={r*nfm/2} ad={r*nfm/4*wmir/nfm*0.29} as={(r*nfm/4+1)*wmir/nfm*0.29} pd={r*nfm*0.29} ps={r*nfm*0.29+2*wmir/nfm}
 xmd2 D G VDD VDD sky130_fd_pr__pfet_01v8_lvt w={r*wmir/2} l={lmir} nf={r*nfm/2} ad={r*nfm/4*wmir/nfm*0.29} as={(r*nfm/4+1)*wmir/nfm*0.29} pd={r*nfm*0.29} ps={r*nfm*0.29+2*wmir/nfm}
-xmc G VSS D VDD sky130_fd_pr__pfet_01v8_lvt w={2*r*wsw} l=0.35 nf={2*r} ad={2*r*wsw*0.145} as={2*r*wsw*0.29} pd={2*r*wsw+0.58} ps={4*r*wsw+0.58}
+xmc G VSS D VDD sky130_fd_pr__pfet_01v8_lvt w={r*wsw} l=0.35 nf={2*r} ad={r*wsw*0.145} as={r*wsw*0.29} pd={r*wsw+0.58} ps={2*r*wsw+0.58}
 xmo1 M G VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wmir/2} l={lmir} nf={nfm/2} ad={nfm/4*wmir/nfm*0.29} as={(nfm/4+1)*wmir/nfm*0.29} pd={nfm*0.29} ps={nfm*0.29+2*wmir/nfm}
 xmo2 M G VDD VDD sky130_fd_pr__pfet_01v8_lvt w={wmir/2} l={lmir} nf={nfm/2} ad={nfm/4*wmir/nfm*0.29} as={(nfm/4+1)*wmir/nfm*0.29} pd={nfm*0.29} ps={nfm*0.29+2*wmir/nfm}
 
@@ -51,8 +51,8 @@ xi2n R RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.4
 
 * steering pair, two fingers on a shared drain; with the gate at vss each side is a cascode
 * at tt and ss, so the mirror output stays put when cal moves or the branch changes sides
-xscal CAL RB M VDD sky130_fd_pr__pfet_01v8_lvt w={2*wsw} l=0.35 nf=2 ad={2*wsw*0.145} as={2*wsw*0.29} pd={2*wsw+0.58} ps={4*wsw+0.58}
-xsld L R M VDD sky130_fd_pr__pfet_01v8_lvt w={2*wsw} l=0.35 nf=2 ad={2*wsw*0.145} as={2*wsw*0.29} pd={2*wsw+0.58} ps={4*wsw+0.58}
+xscal CAL RB M VDD sky130_fd_pr__pfet_01v8_lvt w={wsw} l=0.35 nf=2 ad={wsw*0.145} as={wsw*0.29} pd={wsw+0.58} ps={2*wsw+0.58}
+xsld L R M VDD sky130_fd_pr__pfet_01v8_lvt w={wsw} l=0.35 nf=2 ad={wsw*0.145} as={wsw*0.29} pd={wsw+0.58} ps={2*wsw+0.58}
 
 * load, about vpre at tt, so the mirror output moves 3 mv when the branch changes sides
 xld L L VSS VSS sky130_fd_pr__nfet_01v8 w={wld} l=1 ad={wld*0.29} as={wld*0.29} pd={2*wld+0.58} ps={2*wld+0.58}
