@@ -6,7 +6,9 @@ COSIM := build/cosim/dalsine_cosim.so
 RTL := $(wildcard rtl/*.sv)
 GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
-.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 clean
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 layout layout_plot clean
 
 all: build
 
@@ -21,12 +23,19 @@ stimulus:
 	$(PYTHON) -m model.tone > benches/tone_words.inc
 	$(PYTHON) -m model.stimulus > benches/substep_codes.inc
 
+# array layout, and its picture in doc/
+layout:
+	$(KLAYOUT_PYTHON) tools/draw_array.py build/layout/dalsine_array.gds
+
+layout_plot: layout
+	$(KLAYOUT_PYTHON) tools/plot_array.py build/layout/dalsine_array.gds doc/array_layout.png
+
 # unit tests and the co-simulation tests
 test: build
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off, every configuration
-signoff: build
+signoff: build layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || exit 1; \
 	done
