@@ -78,9 +78,8 @@ class Canvas:
         self.layout.write(str(path))
 
 
+# a multi-finger island, its strips alternating source and drain from the left
 class Device:
-    """A multi-finger MOS island: fingers of width w and length l, strips alternating source and drain."""
-
     def __init__(self, name, gate, source, drain, fingers, w, l, kind="n"):
         self.name, self.gate, self.source, self.drain = name, gate, source, drain
         self.fingers, self.w, self.l, self.kind = fingers, snap(w), l, kind
@@ -136,9 +135,8 @@ class Device:
         return x + self.width()
 
 
+# ties the row's tap strip to its track at the row's outer end
 class Tap:
-    """Ties the row's tap strip to its net's track at the end of the row."""
-
     def __init__(self, net):
         self.net, self.name = net, "tap"
 
@@ -157,9 +155,8 @@ class Tap:
         return x + self.width()
 
 
+# a well tap as tall as the row, for devices too tall for a tap strip above them
 class ColumnTap:
-    """A well tap as tall as the row, for devices too tall for the tap strip to reach."""
-
     def __init__(self, net, height, kind="n"):
         self.net, self.name, self.w, self.kind = net, "tap", snap(height), kind
 
@@ -181,7 +178,9 @@ class ColumnTap:
         return x + self.width()
 
 
-# sizes: the trim-bias devices and every cell's nf, wf, nt and wt are read from the schematic
+# sizes: the trim-bias devices and every cell's nf, wf, nt and wt are read from the schematic, and the
+# cell's own devices follow the expressions of dalsine_array_cell there (2 um sources and trims,
+# 0.42 x 0.15 um switches with the msb switch scaled by nt / 3, 1 x 0.5 um cascode fingers)
 def read_schematic(path):
     devices, cells = [], []
     body = Path(path).read_text().split(".subckt dalsine_array_cell")[0]
@@ -214,9 +213,8 @@ def dummy(fingers):
     return Device("dummy", "VSS", "VSS", "VSS", fingers, 1.6, 2)
 
 
+# islands on either side of the spine, or across the whole width (side 0), over met2 tracks
 class Row:
-    """Islands on the left and right of the spine, or across the whole width (side 0), over met2 tracks."""
-
     def __init__(self, left, right=None, tracks=None, full=False, well=None):
         self.sides = {0: left} if full else {-1: left, 1: right}
         self.full = full

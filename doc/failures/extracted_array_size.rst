@@ -1,0 +1,13 @@
+Extracted array too large to simulate
+=====================================
+
+The first shape run on the extracted array at typical was killed: all 20 mismatch samples ended with
+exit code −9 after almost seven minutes. Magic extracts one transistor for every finger, so the
+array's netlist holds 4,129 transistors and 1,729 capacitors where the schematic holds 171 devices.
+One sample run alone took 8 min 53 s of CPU and 4.2 GB of memory for two operating points, and the
+samples that signoff starts together exceeded the machine's 23 GB. Without mismatch a run took as long.
+
+The same netlist with the parallel fingers of each device merged into one device of nf fingers, and
+every capacitor kept, ran in 1.8 s and 0.24 GB. The shape row stays open until the benches take a
+merged netlist, through the configuration's own extracted netlist, or the array is simulated in
+another way.

@@ -17,7 +17,7 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated where the bench has it). No block is drawn yet, so none is from an extracted layout, and the error model is not built yet.
+Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated where the bench has it). Only the array is drawn so far (Array layout reference), and no figure below is from an extracted layout. The error model is not built yet.
 
 The figures come from the whole `signoff run` in CI (`make check`). The comparator row holds 20 mismatch samples at each corner, and the worst sample is given.
 
@@ -46,7 +46,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
-`make check` is the test command that CI runs. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds, with KLayout's Python module (`$PYTHON_EXE` on this machine). `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
 
 Sign-off
 --------
@@ -66,7 +66,7 @@ Layout of the project
 | model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles) and the stimulus generators |
 | tests/ | pytest tests, and their own inputs in tests/cases/ |
 | doc/ | block references, the design review, verification records, and a note for each design failure |
-| tools/ | the co-simulation build and the device count |
+| tools/ | the co-simulation build, the device count and the array layout script |
 
 Simulation cost
 ---------------
