@@ -70,9 +70,15 @@ transistors (216 of them dummies with every terminal on VSS) and 1,729 wiring ca
 schematic holds 171 devices. LVS merges the parallel fingers and matches the 171.
 
 This count dominates the cost of any bench that holds the extracted array. One run of the shape
-bench on Magic's netlist took 8 min 53 s of CPU and 4.2 GB of memory with mismatch at tt, against
-1.8 s and 0.24 GB for the same netlist with the parallel fingers of each device merged into one
-device of nf fingers.
+bench on Magic's netlist took 7.5 to 9 minutes of CPU and 4.2 GB of memory at tt, with or without
+mismatch, against 1.8 s and 0.24 GB for the same netlist with the parallel fingers of each device
+merged into one device of nf fingers and every capacitor kept.
+
+The kit's models also treat a lone finger differently from a finger of an nf device. At tt, eight
+nfet_01v8 of 1.6 × 2 µm at VGS = 0.75 V and VDS = 0.5 V sink 26.96 µA together, against
+30.50 µA for one device of w = 12.8 µm and nf = 8 (−11.6%). Magic's netlist of the array therefore
+sinks 11.6% less than the schematic on the same VBN, while the schematic's VBN diode and replica
+are nf devices.
 
 .. list-table:: Checks, ``signoff run signoff/dalsine_array.toml``
    :header-rows: 1
@@ -97,3 +103,41 @@ benches/shape.sp feeds VBN and VBC from dalsine_bias at FS 160 with IREF = 100 �
 to code 8 and takes each cell's current through a CAL switch of its steering cell's size into the
 VPRE level. It prints error_pct, the worst of |(I_k / ΣI) / Δk − 1| over the 16 cells in percent,
 with each cell's error and its trim step (code 9 against code 8, in percent of the cell's current).
+
+The row was not run through signoff, because its 20 samples at once exceed the machine's memory on
+Magic's netlist (design note "Extracted array too large to simulate"). The figures below come from
+ngspice runs of the deck that ``signoff sim signoff/dalsine_array.toml shape --corner tt`` writes,
+with benches/shape.sp as it stands, at tt (1.8 V, 27 C). The merged netlist is Magic's with the
+parallel fingers joined by a scratch step that is not part of the project.
+
+.. list-table:: Shape bench at tt, extracted layout
+   :header-rows: 1
+
+   * - Netlist
+     - Mismatch
+     - error_pct
+     - ΣI (µA)
+     - Trim step (% of the cell)
+   * - Magic's, one transistor a finger
+     - none
+     - 0.72 (cells 3 and 12)
+     - 3544
+     - 1.07 to 1.09
+   * - Magic's, one transistor a finger
+     - seed 1
+     - 1.42
+     - 3296
+     -
+   * - fingers merged
+     - none
+     - 0.64 (cells 3 and 12)
+     - 4009
+     - 1.06 to 1.09
+   * - fingers merged
+     - seeds 1 to 20
+     - 0.71 to 2.06 (seed 7)
+     - 3480 to 5016
+     -
+
+The limit is 4%. ΣI spreads by −13% to +25% over the 20 samples because dalsine_bias's reference
+diode and FS units are m copies, which share one mismatch draw each.
