@@ -9,8 +9,8 @@ samples that signoff starts together exceeded the machine's 23 GB. Without misma
 
 Magic's netlist also sinks 11.6% less current than the schematic on the same VBN at tt (3544 µA
 against 4009 µA at FS 160), because the kit's models give a lone 1.6 µm finger less current than
-the same finger inside an nf device. The cells' trim range (about ±8.7%) can not cover that
-against the schematic's replica.
+the same finger inside an nf device. The trims reach about 7.6% above code 8, which can not make up
+that gap against the schematic's replica.
 
 The same netlist with the parallel fingers of each device merged into one device of nf fingers, and
 every capacitor kept, ran in 1.8 s and 0.24 GB. The shape row stays open until the benches take a
