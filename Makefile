@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep layout_gds layout layout_plot clean
 
 all: build
 
@@ -25,8 +25,13 @@ stimulus:
 	$(PYTHON) -m model.stimulus > benches/substep_codes.inc
 
 # array layout, and its picture in doc/
-layout:
+layout_gds:
 	$(KLAYOUT_PYTHON) tools/draw_array.py build/layout/dalsine_array.gds
+
+# magic's extraction with the fingers of every drawn device joined again, the array's extracted netlist
+layout: layout_gds
+	signoff extract tools/array_extract.toml
+	$(PYTHON) tools/join_fingers.py build/extracted/dalsine_array.spice build/layout/dalsine_array_joined.spice
 
 layout_plot: layout
 	$(KLAYOUT_PYTHON) tools/plot_array.py build/layout/dalsine_array.gds doc/array_layout.png

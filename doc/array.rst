@@ -1,6 +1,126 @@
-Array layout
-============
+Current cells and bias
+======================
 
+The sixteen current cells of dalsine_array are built from one source finger, an nfet_01v8 of
+1.6 × 2 µm, and one cascode finger, an nfet_01v8 of 1 × 0.5 µm, with one cascode finger for every
+source finger. The finger count sets the step and the finger width, within 2.5% of 1.6 µm, trims
+the ratio. The bias diode in dalsine_bias, the trim biases and every replica branch are made of the
+same fingers, so cells, trims and replica move together over process, supply and temperature. A
+cell's source sits at the same voltage as every other source because every cascode runs at the
+same current a finger.
+
+The kit's models are binned on a device's total width (bins at 1 to 3, 3 to 5, 5 to 7 and 7 to
+1010 µm), and within a bin on the finger width. Two devices track over the corners only when both
+their total widths lie in one bin and their fingers have the same width: with one finger width a
+device of 8 µm stayed within 0.2% of one of 12.8 µm from tt to ss and ff at 0 and 85 C, while a
+single 7.2 µm finger moved 2.5% against it and a 1.6 µm device 5%. Every device that carries a
+ratio is therefore at least five fingers wide. The 5 to 7 µm bin also fails at L = 2 µm (a
+negative Pclm), which no device here uses.
+
+.. list-table:: Ports of dalsine_array
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - VDD feeds the trim biases only
+   * - VBN
+     - input
+     - gate of every source finger, from dalsine_bias
+   * - VBC
+     - input
+     - gate of every cascode finger, from dalsine_bias
+   * - TRIM0 to TRIM63
+     - input
+     - trim code of cell i on TRIM4i (LSB) to TRIM4i+3
+   * - X0 to X15
+     - output
+     - cascode drains, to the steering cells
+
+Cells
+-----
+
+Cell k carries its step Δk = (cos(kπ/16) − cos((k+1)π/16)) / 2 × I_FS at trim code 8, from
+38.4 µA to 390.2 µA at 4 mA. The source gives about 91.4% of the step and the trim the rest, so
+the 4-bit binary trim reaches from about 91% (code 0) to 108% (code 15) of the step. Cells k and
+15 − k are equal.
+
+.. list-table:: Cell sizes, cells 0 to 7 (cells 8 to 15 mirror them)
+   :header-rows: 1
+
+   * - Cell
+     - Step (µA)
+     - Source fingers × width (µm)
+     - Trim LSB fingers × width (µm)
+     - Trim bias
+   * - 0
+     - 38.4
+     - 8 × 1.600
+     - 5 × 1.610
+     - VBTA
+   * - 1
+     - 113.8
+     - 24 × 1.578
+     - 15 × 1.590
+     - VBTA
+   * - 2
+     - 184.8
+     - 40 × 1.533
+     - 5 × 1.573
+     - VBTB
+   * - 3
+     - 248.7
+     - 52 × 1.604
+     - 7 × 1.517
+     - VBTB
+   * - 4
+     - 303.1
+     - 64 × 1.575
+     - 8 × 1.616
+     - VBTB
+   * - 5
+     - 345.8
+     - 72 × 1.600
+     - 9 × 1.642
+     - VBTB
+   * - 6
+     - 375.2
+     - 80 × 1.558
+     - 10 × 1.600
+     - VBTB
+   * - 7
+     - 390.2
+     - 80 × 1.627
+     - 10 × 1.669
+     - VBTB
+
+Trim bit b of a cell is 2^b times its LSB fingers on a trim bias, switched onto the cell's source
+node by an nfet of 0.42 × 0.15 µm (bit 3 of the large cells up to 1.4 µm wide, which holds the
+drop under 20 mV at 33 µA). The trim step is about 1.08% of the cell's own current at typical.
+
+Trim biases
+-----------
+
+VBTB comes from five source fingers on VBN under five cascode fingers, mirrored 1:1 by a pfet pair
+(40 × 2 µm, 0.55 µA/µm, which keeps the mirror's gate about 1 V below VDD at ss and 0 C) into a
+diode of 53 fingers. A finger on VBTB therefore carries 1/10.6 of a source finger's current. VBTA
+comes from five fingers on VBTB, mirrored 1:1 (8 × 2 µm) into a diode of 25 fingers, so a finger on
+VBTA carries 1/52.9 of a source finger's. Cells 0, 1, 14 and 15 take VBTA, so that even their
+smallest bit is five fingers wide. Both biases have a 100 µm² MOS capacitor.
+
+Bias diode
+----------
+
+The VBN diode in dalsine_bias is 28 source fingers of 1.627 µm under 28 cascode fingers, so it
+runs at the cells' current a finger (4.4 µA) from the 125 µA that the FS-weighted mirror gives at
+FS = 160, and the source fingers of the cells, of the trim references and of the replica branches
+see the diode's drain voltage. The mirrors of the bias block are multi-finger devices, so their
+mismatch averages over their area instead of one draw being shared by m copies.
+
+Layout
+------
 dalsine_array is drawn by tools/draw_array.py with the klayout.db module, and ``make layout`` writes
 build/layout/dalsine_array.gds. The script reads every cell's nf, wf, nt and wt and every trim-bias
 device from spice/dalsine_array.spice, so the layout follows the schematic without a second table.
@@ -10,7 +130,7 @@ device from spice/dalsine_array.spice, so the layout follows the schematic witho
 The picture shows diffusion, poly, the well, met3 and met4 (``make layout_plot``, from the same GDS).
 
 Floorplan
----------
+~~~~~~~~~
 
 Every device is a multi-finger island with its gates joined by a poly bar below the diffusion. The
 islands sit in rows, and each row carries one met2 track for every net it holds. Each source and
@@ -54,7 +174,7 @@ the ground lines (3 µm wide) sit in mirrored pairs on either side of it.
 The block measures 192.8 × 450.9 µm (86,938 µm² as signoff reports it).
 
 Sizes
------
+~~~~~
 
 Finger widths are drawn on the kit's 5 nm grid, so a width of the schematic that is off the grid is
 rounded to the nearest grid point. The largest change is 0.13% (wf = 1.533 µm drawn as 1.535 µm),
@@ -63,22 +183,26 @@ more fingers than a row holds are split into islands on consecutive rows, which 
 into one device.
 
 Extraction
-----------
+~~~~~~~~~~
 
-Magic extracts one transistor for every finger. The extracted dalsine_array holds 4,129
-transistors (216 of them dummies with every terminal on VSS) and 1,729 wiring capacitors, where the
-schematic holds 171 devices. LVS merges the parallel fingers and matches the 171.
+Magic extracts one transistor for every finger: 4,129 transistors (216 of them dummies with every
+terminal on VSS) and 1,729 wiring capacitors (10.1 pF), where the schematic holds 171 devices. LVS
+merges the parallel fingers and matches the 171. The benches do not simulate that netlist. The
+kit's models bin on a device's total width, so a lone 1.6 µm finger is simulated in the 1 to 3 µm
+bin and carries 11.6% less than the same finger inside the nf device of the schematic (eight
+1.6 × 2 µm fingers at VGS = 0.75 V and VDS = 0.5 V sink 26.96 µA apart and 30.50 µA as one device of
+nf = 8, at tt), while the bias diode and the replica stay nf devices of the schematic. One shape run
+on Magic's netlist also took 9 minutes of CPU and 4.2 GB (design note "Extracted array too large to
+simulate").
 
-This count dominates the cost of any bench that holds the extracted array. One run of the shape
-bench on Magic's netlist took 7.5 to 9 minutes of CPU and 4.2 GB of memory at tt, with or without
-mismatch, against 1.8 s and 0.24 GB for the same netlist with the parallel fingers of each device
-merged into one device of nf fingers and every capacitor kept.
-
-The kit's models also treat a lone finger differently from a finger of an nf device. At tt, eight
-nfet_01v8 of 1.6 × 2 µm at VGS = 0.75 V and VDS = 0.5 V sink 26.96 µA together, against
-30.50 µA for one device of w = 12.8 µm and nf = 8 (−11.6%). Magic's netlist of the array therefore
-sinks 11.6% less than the schematic on the same VBN, while the schematic's VBN diode and replica
-are nf devices.
+``make layout`` therefore extracts the drawn array with ``signoff extract`` through
+tools/array_extract.toml and joins the fingers of each drawn device again with
+tools/join_fingers.py: fingers with the same model, gate, bulk, pair of diffusion nets, width and
+length become one device of nf fingers, whose junction areas and perimeters are the sums of the
+fingers', and every wiring capacitor is kept. The result, build/layout/dalsine_array_joined.spice
+(172 devices, the 216 dummies joined into one that carries no current), is the extracted netlist
+that signoff/dalsine_array.toml names, so LVS holds it against the schematic, and the layout key of
+dalsine_array in signoff/dalsine.toml makes every bench that holds the array simulate it.
 
 .. list-table:: Checks, ``signoff run signoff/dalsine_array.toml``
    :header-rows: 1
@@ -97,47 +221,9 @@ are nf devices.
      - 11 s
 
 Shape bench
------------
+~~~~~~~~~~~
 
 benches/shape.sp feeds VBN and VBC from dalsine_bias at FS 160 with IREF = 100 µA, sets every trim
 to code 8 and takes each cell's current through a CAL switch of its steering cell's size into the
 VPRE level. It prints error_pct, the worst of |(I_k / ΣI) / Δk − 1| over the 16 cells in percent,
 with each cell's error and its trim step (code 9 against code 8, in percent of the cell's current).
-
-The row was not run through signoff, because its 20 samples at once exceed the machine's memory on
-Magic's netlist (design note "Extracted array too large to simulate"). The figures below come from
-ngspice runs of the deck that ``signoff sim signoff/dalsine_array.toml shape --corner tt`` writes,
-with benches/shape.sp as it stands, at tt (1.8 V, 27 C). The merged netlist is Magic's with the
-parallel fingers joined by a scratch step that is not part of the project.
-
-.. list-table:: Shape bench at tt, extracted layout
-   :header-rows: 1
-
-   * - Netlist
-     - Mismatch
-     - error_pct
-     - ΣI (µA)
-     - Trim step (% of the cell)
-   * - Magic's, one transistor a finger
-     - none
-     - 0.72 (cells 3 and 12)
-     - 3544
-     - 1.07 to 1.09
-   * - Magic's, one transistor a finger
-     - seed 1
-     - 1.42
-     - 3296
-     -
-   * - fingers merged
-     - none
-     - 0.64 (cells 3 and 12)
-     - 4009
-     - 1.06 to 1.09
-   * - fingers merged
-     - seeds 1 to 20
-     - 0.71 to 2.06 (seed 7)
-     - 3480 to 5016
-     -
-
-The limit is 4%. ΣI spreads by −13% to +25% over the 20 samples because dalsine_bias's reference
-diode and FS units are m copies, which share one mismatch draw each.

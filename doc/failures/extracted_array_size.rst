@@ -13,6 +13,14 @@ the same finger inside an nf device. The trims reach about 7.6% above code 8, wh
 that gap against the schematic's replica.
 
 The same netlist with the parallel fingers of each device merged into one device of nf fingers, and
-every capacitor kept, ran in 1.8 s and 0.24 GB. The shape row stays open until the benches take a
-merged netlist, through the configuration's own extracted netlist, or the array is simulated in
-another way.
+every capacitor kept, ran in 1.8 s and 0.24 GB.
+
+
+Fix
+---
+
+``make layout`` joins the fingers of each drawn device in Magic's netlist into one device of nf
+fingers, with the fingers' junction areas summed and every wiring capacitor kept
+(tools/join_fingers.py), and signoff/dalsine_array.toml names that netlist as the array's
+extraction. LVS holds it against the schematic. A shape run on it takes about 2 s and 0.24 GB, and
+it sinks the schematic's current within 0.1% at tt.
