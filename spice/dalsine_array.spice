@@ -1,18 +1,20 @@
 .subckt dalsine_array VDD VSS VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
 
-* trim biases, every device at least five 1.6 um fingers so that all sit in the cells' model bin
-* vbtb: five cell fingers mirrored into 53, a trim finger carries 1/10.58 of a cell finger
-xtr TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=5 ad=0.928 as=1.392 pd=1.74 ps=6.52 ; five cell fingers at vbn
-xtrc TRD VBC TR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=5 ad=0.58 as=0.87 pd=1.45 ps=3.74 ; five cascode fingers, so tr sits at the cells' source level
-xtp1 TRD TRD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1, 0.55 ua/um keeps vsg near 1 v at ss and 0 c
-xtp2 VBTB TRD VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; 1:1
-xtdb VBTB VBTB VSS VSS sky130_fd_pr__nfet_01v8 w=84.64 l=2 nf=53 ad=12.2 as=12.5 pd=15.08 ps=18.6 ; 53 fingers of 1.597 um
+* trim biases: every device at least five fingers, so that all sit in one model bin; trim fingers are
+* 1.6 x 0.6 um, a third of a cell finger's gate, and the references are large, so that both biases
+* settle within 100 ns of the bias block
+* vbtb: twenty cell fingers mirrored into 212 trim fingers, a trim finger carries 1/10.58 of a cell finger
+xtr TR VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=20 ad=4.64 as=5.104 pd=11.6 ps=14.8 ; twenty cell fingers at vbn, 88 ua
+xtrc TRD VBC TR VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.19 pd=11.6 ps=13.6 ; twenty cascode fingers, so tr sits at the cells' source level
+xtp1 TRD TRD VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=24.65 pd=9.28 ps=29.28 ; 1:1, 0.55 ua/um keeps vsg near 1 v at ss and 0 c
+xtp2 VBTB TRD VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=23.2 as=24.65 pd=9.28 ps=29.28 ; 1:1
+xtdb VBTB VBTB VSS VSS sky130_fd_pr__nfet_01v8 w=338.56 l=0.6 nf=212 ad=49.09 as=49.32 pd=122.96 ps=126.16 ; 212 trim fingers of 1.597 um
 xcbb VSS VBTB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ; moscap
-* vbta: five fingers at vbtb mirrored into 25, 1/52.9 of a cell finger, for cells 0, 1, 14 and 15
-xta TA VBTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=5 ad=0.928 as=1.392 pd=1.74 ps=6.52 ; five fingers at vbtb
-xtp3 TA TA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1, 0.5 ua/um
-xtp4 VBTA TA VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1:1
-xtda VBTA VBTA VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=2 nf=25 ad=5.8 as=6.03 pd=7.25 ps=10.45 ; 25 fingers
+* vbta: fifty trim fingers at vbtb mirrored into 250, 1/52.9 of a cell finger, for cells 0, 1, 14 and 15
+xta TA VBTB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.6 nf=50 ad=11.6 as=11.83 pd=29 ps=32.2 ; fifty trim fingers at vbtb, 21 ua
+xtp3 TA TA VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=2.32 ps=22.32 ; 1:1, 0.5 ua/um
+xtp4 VBTA TA VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=2.32 ps=22.32 ; 1:1
+xtda VBTA VBTA VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=0.6 nf=250 ad=58 as=58.23 pd=145 ps=148.2 ; 250 trim fingers
 xcba VSS VBTA VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ; moscap
 
 * cells: nf fingers of one 1.6 x 2 um unit, widths within 2.5% to hit the step ratios; trim lsb about 1.08% of the step
@@ -40,14 +42,14 @@ xc15 VSS VBN VBC VBTA TRIM60 TRIM61 TRIM62 TRIM63 X15 dalsine_array_cell nf=8 wf
 * source, 91.4% of the step; fingers share diffusion, so each edge strip counts once
 xm S VBN VSS VSS sky130_fd_pr__nfet_01v8 w={nf*wf} l=2 nf={nf} ad={(nf/2)*wf*0.29} as={(nf/2+1)*wf*0.29} pd={nf*0.58} ps={nf*0.58+2*wf} ; l = 2 for matching and output resistance
 
-* binary trim from the cells' finger at a trim bias; wt within 6% of 1.6 um centres every trim step
-xt0 D0 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={nt*wt} l=2 nf={nt} ad={(nt/2)*wt*0.29} as={(nt/2+1)*wt*0.29} pd={nt*0.58} ps={nt*0.58+2*wt} ; lsb
+* binary trim from the trim finger at a trim bias; wt within 6% of 1.6 um centres every trim step
+xt0 D0 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={nt*wt} l=0.6 nf={nt} ad={(nt/2)*wt*0.29} as={(nt/2+1)*wt*0.29} pd={nt*0.58} ps={nt*0.58+2*wt} ; lsb
 xs0 S T0 D0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum switch
-xt1 D1 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={2*nt*wt} l=2 nf={2*nt} ad={nt*wt*0.29} as={(nt+1)*wt*0.29} pd={2*nt*0.58} ps={2*nt*0.58+2*wt} ; 2 lsb
+xt1 D1 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={2*nt*wt} l=0.6 nf={2*nt} ad={nt*wt*0.29} as={(nt+1)*wt*0.29} pd={2*nt*0.58} ps={2*nt*0.58+2*wt} ; 2 lsb
 xs1 S T1 D1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs0
-xt2 D2 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={4*nt*wt} l=2 nf={4*nt} ad={2*nt*wt*0.29} as={(2*nt+1)*wt*0.29} pd={4*nt*0.58} ps={4*nt*0.58+2*wt} ; 4 lsb
+xt2 D2 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={4*nt*wt} l=0.6 nf={4*nt} ad={2*nt*wt*0.29} as={(2*nt+1)*wt*0.29} pd={4*nt*0.58} ps={4*nt*0.58+2*wt} ; 4 lsb
 xs2 S T2 D2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; as xs0
-xt3 D3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={8*nt*wt} l=2 nf={8*nt} ad={4*nt*wt*0.29} as={(4*nt+1)*wt*0.29} pd={8*nt*0.58} ps={8*nt*0.58+2*wt} ; 8 lsb
+xt3 D3 VBT VSS VSS sky130_fd_pr__nfet_01v8 w={8*nt*wt} l=0.6 nf={8*nt} ad={4*nt*wt*0.29} as={(4*nt+1)*wt*0.29} pd={8*nt*0.58} ps={8*nt*0.58+2*wt} ; 8 lsb
 xs3 S T3 D3 VSS sky130_fd_pr__nfet_01v8 w={0.42*max(1,nt/3)} l=0.15 ad={0.122*max(1,nt/3)} as={0.122*max(1,nt/3)} pd={1.42*max(1,nt/3)} ps={1.42*max(1,nt/3)} ; up to 33 ua, drop under 20 mv
 
 * cascode

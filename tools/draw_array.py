@@ -179,7 +179,7 @@ class ColumnTap:
 
 
 # sizes: the trim-bias devices and every cell's nf, wf, nt and wt are read from the schematic, and the
-# cell's own devices follow the expressions of dalsine_array_cell there (2 um sources and trims,
+# cell's own devices follow the expressions of dalsine_array_cell there (2 um sources, the trims' length,
 # 0.42 x 0.15 um switches with the msb switch scaled by nt / 3, 1 x 0.5 um cascode fingers)
 def read_schematic(path):
     devices, cells = [], []
@@ -204,6 +204,11 @@ def read_schematic(path):
                 "nf": int(values["nf"]), "wf": float(values["wf"]),
                 "nt": int(values["nt"]), "wt": float(values["wt"]),
             })
+    trim = re.search(r"^xt0 .* l=([\d.]+)", Path(path).read_text().split(".subckt dalsine_array_cell")[1], re.M)
+    if not trim:
+        raise SystemExit(f"{path}: no trim length in dalsine_array_cell")
+    for cell in cells:
+        cell["lt"] = float(trim.group(1))
     if len(cells) != 16 or len(devices) != 11:
         raise SystemExit(f"{path}: expected 16 cells and 11 trim-bias devices, read {len(cells)} and {len(devices)}")
     return devices, sorted(cells, key=lambda cell: cell["index"])
@@ -374,8 +379,10 @@ class Array:
         column = ColumnTap("VDD", max(device.w for device in pmos))
         items = [column, pmos[0], column, pmos[1], column, pmos[2], pmos[3], column]
         plan.append(Row(items, full=True, well=True))
-        plan.append(Row([bias("xcbb"), bias("xcba"), bias("xtda"), Tap("VSS")], full=True))
-        plan.append(Row([bias("xtdb"), Tap("VSS")], full=True))
+        plan.append(Row([bias("xcbb"), bias("xcba"), Tap("VSS")], full=True))
+        for name in ("xtda", "xtdb"):
+            for piece in self.split(bias(name)):
+                plan.append(Row([piece, Tap("VSS")], full=True))
         plan.append(Row([bias("xtr"), bias("xtrc"), bias("xta"), Tap("VSS")], full=True))
 
         # common-centroid sources: quarter k sits at (-x, y), (x, y), (-x, -y) and (x, -y)
@@ -401,6 +408,18 @@ class Array:
                 plan.append(Row(rows[0][0], rows[1][0], tracks={-1: rows[0][1], 1: rows[1][1]}))
         return plan
 
+    # a device wider than a full row goes into islands on consecutive rows, which lvs merges again
+    def split(self, device):
+        room = 2 * self.tap_x - 6.0
+        pitch = Device("", "", "", "", 2, device.w, device.l).width() - Device("", "", "", "", 1, device.w, device.l).width()
+        most = max(1, int((room - Device("", "", "", "", 1, device.w, device.l).width()) / pitch) + 1)
+        pieces, left = [], device.fingers
+        while left:
+            take = min(most, left)
+            pieces.append(Device(device.name, device.gate, device.source, device.drain, take, device.w, device.l, device.kind))
+            left -= take
+        return pieces
+
     def block(self, cell):
         k, nt, wt = cell["index"], cell["nt"], cell["wt"]
         rows = []
@@ -411,13 +430,13 @@ class Array:
         current, width = [], 0.0
         while pieces:
             name, fingers, drain = pieces[0]
-            room = int((capacity - width - 0.54 - SD - ISLAND_GAP) / (2 + SD))
+            room = int((capacity - width - 0.54 - SD - ISLAND_GAP) / (cell["lt"] + SD))
             if room <= 0:
                 rows.append(current)
                 current, width = [], 0.0
                 continue
             take = min(room, fingers)
-            device = Device(name, cell["vbt"], "VSS", drain, take, wt, 2)
+            device = Device(name, cell["vbt"], "VSS", drain, take, wt, cell["lt"])
             current.append(device)
             width += device.width() + ISLAND_GAP
             if take == fingers:
