@@ -377,7 +377,18 @@ class Array:
         plan = []
         pmos = [bias(name) for name in ("xtp1", "xtp2", "xtp3", "xtp4")]
         column = ColumnTap("VDD", max(device.w for device in pmos))
-        items = [column, pmos[0], column, pmos[1], column, pmos[2], pmos[3], column]
+
+        # the wide mirror pair in halves with a well tap between, so no p diffusion is 15 um from one
+        def halves(device):
+            first = device.fingers // 2
+            return [Device(device.name, device.gate, device.source, device.drain, count, device.w, device.l, device.kind)
+                    for count in (first, device.fingers - first)]
+
+        items = [column]
+        for device in pmos[:2]:
+            for half in halves(device):
+                items += [half, column]
+        items += [pmos[2], pmos[3], column]
         plan.append(Row(items, full=True, well=True))
         plan.append(Row([bias("xcbb"), bias("xcba"), Tap("VSS")], full=True))
         for name in ("xtda", "xtdb"):
