@@ -1,13 +1,12 @@
 dalsine substep: every code held at dc, interpolated sub-steps
 
 .include $ROOT/spice/dalsine_core.spice
-.include $ROOT/benches/dalsine_load.inc
 .include $ROOT/benches/substep_codes.inc
 
 * supply, reference, clocks
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-vclk CLKS 0 PULSE(0 {vdd} 1n 100p 100p 19.9n 40n)
+vclk CLKS 0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)
 rclk CLKS CLK 50
 rclc CLK_CAL 0 50
 
@@ -31,26 +30,34 @@ ccmp CMP 0 5f
 * output currents into the load
 viout OUTI OUT 0
 vioutb OUTBI OUTB 0
-xloadp OUT FARP VDD dalsine_load
-xloadn OUTB FARN VDD dalsine_load
+* the row is a dc figure, and at dc the line is a wire: each output sees its pad and both 50 ohm
+* terminations; the line's ringing after every code change was most of the run's time points
+cpadp OUT 0 1p
+rnearp OUT VDD 50
+rfarp OUT VDD 50
+cpadn OUTB 0 1p
+rnearn OUTB VDD 50
+rfarn OUTB VDD 50
 
 .control
 set num_threads=1
+* no co-simulation here, so the klu solver is safe
+option klu
 save i(viout) i(vioutb)
-tran 1n 10.26u
+tran 1n 5.15u 0 2n
 let last = time[length(time) - 1]
-if last < 10.26u
+if last < 5.15u
   echo "error: transient stopped at $&last s"
   quit 1
 end
 
-* each code read over the 5 ns before the next retiming edge; a failed meas leaves its old value or zero, so each starts from 1 a and both fail
+* each code read over the 4 ns before the next retiming edge, 15 ns after its own; a failed meas leaves its old value or zero, so each starts from 1 a and both fail
 let iout_code = vector(256)
 let ioutb_code = vector(256)
 let code = 0
 while code < 256
-  let from = 55n + code*40n
-  let to = 60n + code*40n
+  let from = 26n + code*20n
+  let to = 30n + code*20n
   let iout_avg = 1
   let ioutb_avg = 1
   meas tran iout_avg avg i(viout) from=$&from to=$&to
