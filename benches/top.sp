@@ -18,13 +18,14 @@ iref VDD IREF 100u
 * the sample clock stops through the search and restarts 170 ns before READY; with ideal
 * supplies it has no path into CAL, and running it there would double the run time
 vclk CLKS CLKR PULSE(0 {vdd} 1n 100p 100p 1.9n 4n 50)
-vclkr CLKR 0 PULSE(0 {vdd} 3301n 100p 100p 1.9n 4n)
+vclkr CLKR 0 PULSE(0 {vdd} 3741n 100p 100p 1.9n 4n)
 rclk CLKS CLK 50
 vclc CLCS 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclc CLCS CLK_CAL 50
 
 * reset, calibration enable, fs = 160
-vrst RST_N 0 PWL(0 0 60n 0 60.1n {vdd})
+* reset held for the 0.5 us that the biases and the replica need from the logic's first fs
+vrst RST_N 0 PWL(0 0 500n 0 500.1n {vdd})
 vcal CAL_EN 0 {vdd}
 vfs7 FS7 0 {vdd}
 vfs6 FS6 0 0
@@ -43,7 +44,7 @@ set num_threads=1
 save v(clk_cal) v(rst_n) v(ready) v(farp) v(farn) i(vdd) v(cal_err)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
 save v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59) v(trim60) v(trim61) v(trim62) v(trim63)
-tran 0.25n 4.70u
+tran 0.25n 5.14u 0 2n
 let clk_cal = v(clk_cal)
 let rst_n = v(rst_n)
 let ready = v(ready)

@@ -446,7 +446,7 @@ def test_step_post_without_supply_fails(tmp_path):
     assert failed(result)
 
 
-def top_columns(ready_edge=170, stop=4.7e-6, output_delay=0.6e-9):
+def top_columns(ready_edge=170, stop=5.14e-6, output_delay=0.6e-9):
     i_out, i_outb = transfer.output_pair(tone.words())
     launch = tone.FIRST_WORD_TIME + tone.OUTPUT_LATENCY + output_delay
     corners, out_levels, outb_levels = [0.0], [0.0], [1.0]
@@ -471,11 +471,46 @@ def top_columns(ready_edge=170, stop=4.7e-6, output_delay=0.6e-9):
     }
 
 
+FINAL_CODES = [9, 8, 7, 8, 10, 8, 6, 8, 8, 5, 8, 11, 8, 7, 8, 12]
+
+
+def trim_columns(final=FINAL_CODES, reset=None, cal_err=0.0, stop=5.14e-6, vdd=VDD):
+    # every trim at code 8 until the search starts at 1 us, then the final codes
+    reset = [8] * 16 if reset is None else reset
+    time = np.array([0.0, 0.999e-6, 1.0e-6, stop])
+    columns = {"time": time, "cal_err": np.array([0.0, 0.0, cal_err, cal_err]) * vdd}
+    for cell in range(16):
+        for bit in range(4):
+            before = (reset[cell] >> bit) & 1
+            after = (final[cell] >> bit) & 1
+            columns[f"trim_{4 * cell + bit}"] = vdd * np.array([before, before, after, after], dtype=float)
+    return columns
+
+
+def test_top_post_codes(tmp_path):
+    write_table(tmp_path / "top.txt", top_columns())
+    reset = [8] * 16
+    reset[5] = 0
+    write_table(tmp_path / "top_trims.txt", trim_columns(reset=reset, cal_err=1.0))
+    values = figures(run_post("top_post.py", tmp_path).stdout)
+    assert values["reset_codes_off"] == 1
+    assert values["cal_err"] == 1
+    assert [values[f"code_{cell}"] for cell in range(16)] == FINAL_CODES
+
+
+def test_top_post_without_trims_fails(tmp_path):
+    write_table(tmp_path / "top.txt", top_columns())
+    assert failed(run_post("top_post.py", tmp_path))
+
+
 def test_top_post(tmp_path):
     write_table(tmp_path / "top.txt", top_columns())
+    write_table(tmp_path / "top_trims.txt", trim_columns())
     result = run_post("top_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert values["reset_codes_off"] == 0
+    assert values["cal_err"] == 0
     assert values["ready_cycles"] == 170
     assert values["sfdr_db"] == pytest.approx(62.16, abs=0.05)
     assert values["power_mw"] == pytest.approx(9.0, rel=1e-3)
@@ -483,6 +518,7 @@ def test_top_post(tmp_path):
 
 def test_top_post_at_the_low_supply(tmp_path):
     write_table(tmp_path / "top.txt", top_columns(ready_edge=180))
+    write_table(tmp_path / "top_trims.txt", trim_columns(vdd=1.62))
     result = run_post("top_post.py", tmp_path, vdd="1.62")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
@@ -491,13 +527,15 @@ def test_top_post_at_the_low_supply(tmp_path):
 
 
 def test_top_post_short_record_fails(tmp_path):
-    write_table(tmp_path / "top.txt", top_columns(stop=4.69e-6))
+    write_table(tmp_path / "top.txt", top_columns(stop=5.13e-6))
+    write_table(tmp_path / "top_trims.txt", trim_columns())
     assert failed(run_post("top_post.py", tmp_path))
 
 
 def test_top_post_start_option(tmp_path):
     write_table(tmp_path / "top.txt", top_columns())
-    result = run_post("top_post.py", tmp_path, "--start", "3.6e-6")
+    write_table(tmp_path / "top_trims.txt", trim_columns())
+    result = run_post("top_post.py", tmp_path, "--start", "4.0e-6")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["sfdr_db"] < 50
 
