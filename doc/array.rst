@@ -98,17 +98,23 @@ the 4-bit binary trim reaches from about 91% (code 0) to 108% (code 15) of the s
 
 Trim bit b of a cell is 2^b times its LSB fingers on a trim bias, switched onto the cell's source
 node by an nfet of 0.42 × 0.15 µm (bit 3 of the large cells up to 1.4 µm wide, which holds the
-drop under 20 mV at 33 µA). The trim step is about 1.08% of the cell's own current at typical.
+drop under 20 mV at 33 µA). The trim fingers are 1.6 × 0.6 µm (Trim biases), and the trim step is
+about 1.07% of the cell's own current at typical.
 
 Trim biases
 -----------
 
-VBTB comes from five source fingers on VBN under five cascode fingers, mirrored 1:1 by a pfet pair
-(40 × 2 µm, 0.55 µA/µm, which keeps the mirror's gate about 1 V below VDD at ss and 0 C) into a
-diode of 53 fingers. A finger on VBTB therefore carries 1/10.6 of a source finger's current. VBTA
-comes from five fingers on VBTB, mirrored 1:1 (8 × 2 µm) into a diode of 25 fingers, so a finger on
-VBTA carries 1/52.9 of a source finger's. Cells 0, 1, 14 and 15 take VBTA, so that even their
-smallest bit is five fingers wide. Both biases have a 100 µm² MOS capacitor.
+Each trim bias is a unit-count mirror. VBTB comes from twenty source fingers on VBN under twenty
+cascode fingers (88 µA), mirrored 1:1 by a pfet pair of 160 × 2 µm (0.55 µA/µm, which keeps the
+mirror's gate about 1 V below VDD at ss and 0 C) into a diode of 212 trim fingers, so a trim finger
+on VBTB carries 1/10.58 of a source finger's current. VBTA comes from fifty trim fingers on VBTB,
+mirrored 1:1 into a diode of 250 trim fingers, so a finger on VBTA carries 1/52.9 of a source
+finger's. Cells 0, 1, 14 and 15 take VBTA, so that even their smallest bit is five fingers wide.
+
+A trim finger is 1.6 × 0.6 µm. It only has to match the other trim fingers and the diode of its
+bias, because the trim current is set by finger counts and the reference, not by the finger's
+gate voltage, and the short finger puts a third of a source finger's gate on the bias. The large
+references let both biases settle within about 100 ns of VBN.
 
 Bias diode
 ----------
@@ -118,6 +124,17 @@ runs at the cells' current a finger (4.4 µA) from the 125 µA that the FS-weigh
 FS = 160, and the source fingers of the cells, of the trim references and of the replica branches
 see the diode's drain voltage. The mirrors of the bias block are multi-finger devices, so their
 mismatch averages over their area instead of one draw being shared by m copies.
+
+Start-up
+--------
+
+VBN carries the gates of 840 cell fingers, the replica's 554 source fingers and the bias diode,
+about 40 pF, which the 125 µA of the VBN diode charges. After the logic first applies FS = 160 and
+CALEN, with the replica enabled, every cell's current is within 0.1% of its final value after
+0.48 µs at ss, 1.62 V, 0 C and within 0.2% after 0.3 µs at tt and ff, 1.98 V, 85 C (a 3 µs transient
+of bias, array and replica, cells into 0.8 V). The replica's mirrors start in the same time. RST_N
+must therefore stay low for at least 0.5 µs after power-up and before every calibration, and the
+top bench holds it for 0.5 µs. The search then starts 16 CLK_CAL cycles after RST_N rises.
 
 Layout
 ------
@@ -171,7 +188,7 @@ the ground lines (3 µm wide) sit in mirrored pairs on either side of it.
      - met2
      - left edge, at the pfet row
 
-The block measures 192.8 × 450.9 µm (86,938 µm² as signoff reports it).
+The block measures 192.8 × 352.8 µm (68,024 µm² as signoff reports it).
 
 Sizes
 ~~~~~
@@ -185,15 +202,15 @@ into one device.
 Extraction
 ~~~~~~~~~~
 
-Magic extracts one transistor for every finger: 4,129 transistors (216 of them dummies with every
-terminal on VSS) and 1,729 wiring capacitors (10.1 pF), where the schematic holds 171 devices. LVS
+Magic extracts one transistor for every finger: 4,624 transistors (216 of them dummies with every
+terminal on VSS) and 1,714 wiring capacitors (8.7 pF), where the schematic holds 171 devices. LVS
 merges the parallel fingers and matches the 171. The benches do not simulate that netlist. The
 kit's models bin on a device's total width, so a lone 1.6 µm finger is simulated in the 1 to 3 µm
 bin and carries 11.6% less than the same finger inside the nf device of the schematic (eight
 1.6 × 2 µm fingers at VGS = 0.75 V and VDS = 0.5 V sink 26.96 µA apart and 30.50 µA as one device of
 nf = 8, at tt), while the bias diode and the replica stay nf devices of the schematic. One shape run
-on Magic's netlist also took 9 minutes of CPU and 4.2 GB (design note "Extracted array too large to
-simulate").
+on Magic's netlist of the first drawing (4,129 transistors) also took 9 minutes of CPU and 4.2 GB
+(design note "Extracted array too large to simulate").
 
 ``make layout`` therefore extracts the drawn array with ``signoff extract`` through
 tools/array_extract.toml and joins the fingers of each drawn device again with
@@ -212,12 +229,12 @@ dalsine_array in signoff/dalsine.toml makes every bench that holds the array sim
      - Wall time
    * - DRC (KLayout deck and Magic)
      - no violation
-     - 14 to 24 s
+     - 10 to 24 s
    * - LVS
      - 171 devices and 84 ports match
-     - 12 to 16 s
+     - 7 to 16 s
    * - Extraction (``signoff extract``)
-     - 4,129 transistors, 10.1 pF of wiring
+     - 4,624 transistors, 8.7 pF of wiring
      - 11 s
 
 Shape bench

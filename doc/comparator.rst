@@ -10,8 +10,10 @@ replica. Both blocks are off while CALEN is low and then draw only leakage (5 nA
 Replica
 -------
 
-Each of the eight branches is an nfet_01v8 source with its gate on VBN, an enable switch in its
-drain, and its own pfet_01v8 mirror. The mirror stays on through the whole search, and REPSEL moves
+Each of the eight branches is built like a cell of the array: source fingers of 1.6 × 2 µm on VBN
+under as many cascode fingers of 1 × 0.5 µm on VBC, so that a branch and its cells move together over
+process, supply and temperature (Cells and bias). An enable switch follows the cascode, then the
+branch's own mirror of pfet_01v8_lvt. The mirror stays on through the whole search, and REPSEL moves
 its output between CAL and a diode load. Branch b serves cells b and 15 − b, so the order of the
 search (0, 15, 1, 14, ...) only ever steps the selected branch up.
 
@@ -24,9 +26,9 @@ search (0, 15, 1, 14, ...) only ever steps the selected branch up.
    * - VDD, VSS
      - supply
      -
-   * - VBN
+   * - VBN, VBC
      - input
-     - gate bias of the array's current sources, from dalsine_bias
+     - gate biases of the array's source and cascode fingers, from dalsine_bias
    * - VPRE
      - input
      - not used inside the block; the diode loads sit near it by sizing
@@ -40,127 +42,103 @@ search (0, 15, 1, 14, ...) only ever steps the selected branch up.
      - output
      - the selected branch's current
 
-The branch current is the step of a 4 mA full scale plus half a trim step,
-I_FS (cos(bπ/16) − cos((b+1)π/16)) / 2 × 1.005, from 38.62 µA (branch 0) to 392.13 µA (branch 7).
-The source widths were tuned at tt, 1.8 V, 27 C on VBN from dalsine_bias with IREF = 100 µA and
-FSI = 160, with CAL held at VPRE. Every branch is within 0.01% of its target there.
+The branch current is the step of a 4 mA full scale plus half a trim step, from 38.6 µA
+(branch 0) to 392.3 µA (branch 7). Finger widths within 2% of 1.6 µm set each branch's ratio; they
+were centred on the design shares over tt, ss and ff at 0 and 85 C and both supplies, with VBN from
+dalsine_bias at IREF = 100 µA and FSI = 160 and CAL held at VPRE. Branches 0 and 1 run at six and
+three times their step into 6:1 and 3:1 mirrors, which gives their sources the area for a sigma near
+0.3%.
 
 .. list-table:: Branch sizes (µm)
    :header-rows: 1
 
    * - Branch
      - Target (µA)
-     - Source W / L
-     - Enable W
-     - Mirror W / L
-     - Steering W
-     - Load W
+     - Source fingers × width
+     - Mirror ratio
+     - Mirror output W / L
    * - 0
-     - 38.62
-     - 25.93 / 9.59
-     - 2.8
-     - 322 / 5
-     - 1.9
-     - 2.6
+     - 38.64
+     - 54 × 1.58
+     - 6:1
+     - 175.7 / 11.38
    * - 1
-     - 114.38
-     - 45.23 / 5.55
-     - 8.2
-     - 552 / 2.9
-     - 5.7
-     - 7.6
+     - 114.43
+     - 78 × 1.60
+     - 3:1
+     - 427.8 / 9.35
    * - 2
-     - 185.74
-     - 58.1 / 4.33
-     - 13.3
-     - 703 / 2.27
-     - 9.3
-     - 12.4
+     - 185.86
+     - 42 × 1.62
+     - 1:1
+     - 545.0 / 7.34
    * - 3
      - 249.97
-     - 67.83 / 3.72
-     - 17.9
-     - 816 / 1.96
-     - 12.5
-     - 16.6
+     - 57 × 1.60
+     - 1:1
+     - 632.9 / 6.32
    * - 4
-     - 304.59
-     - 75.16 / 3.36
-     - 21.8
-     - 901 / 1.78
-     - 15.2
-     - 20.4
+     - 304.73
+     - 69 × 1.61
+     - 1:1
+     - 698.1 / 5.73
    * - 5
-     - 347.50
-     - 80.3 / 3.13
-     - 24.8
-     - 963 / 1.66
-     - 17.4
-     - 23.2
+     - 347.64
+     - 79 × 1.61
+     - 1:1
+     - 746.3 / 5.36
    * - 6
-     - 377.06
-     - 83.79 / 3.0
-     - 26.9
-     - 1000 / 1.59
-     - 18.9
-     - 25.2
+     - 377.26
+     - 86 × 1.60
+     - 1:1
+     - 776.7 / 5.15
    * - 7
-     - 392.13
-     - 85.54 / 2.94
-     - 28
-     - 1000 / 1.53
-     - 19.6
-     - 26.2
+     - 392.26
+     - 89 × 1.61
+     - 1:1
+     - 792.1 / 5.05
 
-The sizes follow from the mismatch budget of 0.3% for a branch with its mirror. At VBN the source
-runs at gm/I = 5.5 /V, and at 0.6 µA per square the mirror runs at gm/I = 12.5 /V, so a source of
-250 µm² (0.12%) and two mirror devices of 1600 µm² each (0.26% for the pair) give 0.28%. Every
-branch has the same areas, since the relative error does not depend on the current, and the lengths
-follow from the ratio W/L that the current sets. The model accepts no device wider than 1010 µm,
-so branches 6 and 7 keep W = 1000 µm at a slightly shorter L.
+Each mirror side is two equal multi-finger devices, so that no device is wider than 1000 µm, the
+widest model bin. The mirrors run at 2.5 µA per square with 4000 µm² a side (branch 0: 2000 µm²,
+which keeps its 6:1 mirror at a time constant near 35 ns). The low threshold leaves the mirror's gate
+0.72 V above VSS at 1.62 V, ss, 0 C, so the cascode keeps 0.2 V, and the mirror's input and output
+see 0.55 V and 0.47 V there. The steering pair and the mirror input's copy of it are
+pfet_01v8_lvt of L = 0.35 µm with their gates at VSS or VDD; the copy carries r times the current at
+r times the width. The diode load (nfet, L = 1 µm) holds the unselected side near VPRE.
 
-The low current density of the mirror is set by headroom. The pfet_01v8 threshold is close to 1 V,
-and at 1.62 V, ss, 0 C the mirror's gate sits 1.2 V below VDD, which leaves the nfet source 0.4 V
-at its drain. The enable switch (14 µA per µm of width) drops less than 25 mV.
-
-The steering pair is two pfets of L = 0.25 µm at about 3 µA per square with their gates at VSS or
-VDD. With the gate at VSS a switch is in saturation at tt and ss, so the mirror output sits at
-1.36 to 1.43 V whichever side is selected and whatever CAL does within a comparison. The mirror's
-diode side has its own copy of that switch, gate at VSS, so both mirror devices see the same drain
-voltage at every corner. At ff the CAL-side switch is in triode, since VPRE (1.2 V) is above its
-threshold, and the mirror output then follows CAL. The diode load (nfet, L = 1 µm) holds the other
-side about 0.93 V at typical, so the mirror output moves 3 mV when the branch changes sides.
-
-.. list-table:: Operating points, CAL held at VPRE
+.. list-table:: Operating points, CAL held at VPRE (benches/track.sp, schematic)
    :header-rows: 1
 
    * - Corner
      - VBN (V)
      - VPRE (V)
-     - Source drain (V)
+     - Branch source (V)
+     - Mirror gate (V)
      - Mirror output (V)
-     - Branch current against tt
    * - tt, 1.8 V, 27 C
-     - 0.871
-     - 0.954
-     - 0.62 to 0.63
-     - 1.36 to 1.40
-     - 0
+     - 0.766
+     - 0.996
+     - 0.505 to 0.506
+     - 0.99 to 1.00
+     - 1.12 to 1.19
    * - ss, 1.62 V, 0 C
-     - 0.882
-     - 0.735
-     - 0.39 to 0.41
-     - 1.37 to 1.43
-     - −3.2% (branch 0) to −4.9% (branch 7)
+     - 0.789
+     - 0.771
+     - 0.462 to 0.464
+     - 0.72
+     - 1.10 to 1.15
    * - ff, 1.98 V, 85 C
-     - 0.856
-     - 1.199
-     - 0.89 to 0.90
-     - 1.41 to 1.43
-     - −0.8% (branch 0) to +1.0% (branch 7)
+     - 0.733
+     - 1.248
+     - 0.573 to 0.575
+     - 1.30 to 1.31
+     - 1.11 to 1.38
 
-With CALEN high the replica draws its eight branch currents twice (source side and mirror output),
-about 4 mA from VDD. The sources put about 11 pF of gate capacitance on VBN (2010 µm² in all).
+With CALEN high the replica draws its branch currents on both sides of the mirrors, about 4.6 mA from
+VDD (2.43 mA on the source side, where branches 0 and 1 run at six and three times their step, and
+2.20 mA at the outputs). The mirrors take
+several hundred nanoseconds to start after CALEN rises, so RST_N must stay low for at least 0.5 µs
+(Cells and bias, Start-up).
 
 Comparator
 ----------
@@ -262,23 +240,19 @@ logic reads CMP. It prints offset_na and precharge_gate_v, the highest precharge
    :header-rows: 1
 
    * - Corner
-     - Nominal (nA)
      - 20 samples (nA)
      - Sigma (nA)
    * - tt, 1.8 V, 27 C
-     - 91
-     - 47 to 122
-     - 17
+     - 3 to 66
+     - 19
    * - slow_cold, 1.62 V, 0 C
-     - 72
-     - 34 to 97
-     - 17
+     - 47 to 97
+     - 15
    * - fast_hot, 1.98 V, 85 C
-     - 66
-     - 9 to 134
-     - 33
+     - 16 to 116
+     - 29
 
-The trip point lies below the replica current at tt and slow_cold and above it at fast_hot. A sample
+The trip point lies below the replica current at every corner in most samples. A sample
 takes about 11 s of CPU under signoff sim at each corner, and 16 s in a standalone run, which also
 reads the model library.
 
@@ -292,30 +266,24 @@ Branch changes (design review DR2). benches/replica_repsel.sp holds the bias blo
 with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search: 16 wait cycles
 on branch 0, then each branch for two cells of 9 cycles. It prints each branch's DC current into
 CAL and the largest difference between that current and its mean over any of the branch's eight
-integration windows. At tt every branch is within 0.7 nA (goal 20 nA). The same run at 1.62 V, ss,
-0 C gives at most 6.7 nA (branch 1).
+integration windows. With the branches built like cells and their low-threshold mirrors, every
+branch is within 12 nA at tt (goal 20 nA, ``make dr2``). The deck was not run again at 1.62 V, ss,
+0 C after that change.
 
-Replica mismatch. A 100-sample run of the eight branches at tt, on an ideal VBN so that the bias
-block's own mismatch is left out, gives sigma of 0.26 to 0.29% (branch 0: 0.29%).
+Replica mismatch. In ``make calsweep`` (20 samples at tt, slow_cold and fast_hot) each branch's share
+of the eight has a sigma of 0.11 to 0.33% of its value, 0.3% or less except branch 2 at slow_cold
+(0.33%). The plan's figure is 0.3% (Verification records, Calibration over mismatch).
 
 Open problems
 -------------
-
-The replica's branches have different source and mirror lengths, so they do not move alike over
-the corners. Against tt, branch 0 loses 3.2% at slow_cold and branch 7 loses 4.9%, and at fast_hot
-they move by −0.8% and +1.0%. The cells are all L = 2 µm, so this spread of up to 1.8% stays in the
-calibrated steps. Equal lengths in every branch remove it, but at the area that branch 0 needs they
-put about 50 pF on VBN.
 
 The dummy is matched to the CAL load of the cmp testbench, 16 cell CAL switches of 4 µm. In
 dalsine_core the cell CAL switches are sized at 50 µA/µm, 1.0 to 7.8 µm wide and 81 µm in all, so
 the core's CAL bus carries about 8 fF more than the dummy.
 
-The random offset at fast_hot is over the 10 mV budget at 3 sigma.
-
-The replica's 11 pF on VBN is about twice the array's own gate load, and VBN has to settle within
-the 8 cycles between the FS restore and READY. That settling has not been simulated with the
-replica in place.
+The random offset at fast_hot, 29 nA sigma (about 11 mV on CAL at 3 sigma), is over the 10 mV
+budget, although the worst of 20 samples (116 nA) stays within the 150 nA design target and the
+192 nA row.
 
 In the low phase after a decision CAL integrates the whole difference current and can reach a
 rail before the next precharge. The precharge brings it back within 2 mV of VPRE in 10 ns at every

@@ -57,3 +57,73 @@ The architecture was reviewed before design work by readers who had only the req
      - low
      - CAL_ERR output.
      - tests/test_logic_cosim.py with the decision held high and held low. The behavioural cell 11% and 5% high comes with the logic bench.
+
+Review of the first landing
+---------------------------
+
+The circuit as first landed was read block by block against its CI records, and the work that followed was reviewed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - With every trim at code 8, cell 0 sat 12.2% below its replica branch at slow_cold and 11.1% above it at fast_hot, beyond the trim's range, and the replica's shape moved 1.4%. Cell quarters of 1.6 to 14.3 µm and replica sources of 2.94 to 9.59 µm length move apart over the kit's corners.
+     - high
+     - Cells, trims, trim biases, the VBN diode and the replica branches from one 1.6 × 2 µm finger, every device that carries a ratio at least five fingers wide (one model bin), cascodes from one 1 × 0.5 µm finger; replica branches built like cells, with low-threshold pfet mirrors (design note "Cells and replica apart over the corners").
+     - ``signoff sim signoff/dalsine.toml track`` at the three corners and ``tools/crossed.toml`` at the crossed ones; ``make calsweep``; the shape row of signoff/dalsine_array.toml.
+   * - R2
+     - The segment crossing's transient costs about 10 dB: an area of +1.0 and −0.6 mV·ns for every segment boundary a sample crosses at tt.
+     - high
+     - See the design note on the segment crossing.
+     - The crossing bench at three corners; top at every corner.
+   * - R3
+     - A search that runs off its range passes unseen, since the top bench printed neither CAL_ERR nor the codes.
+     - medium
+     - The top bench prints cal_err and every final code, held by the rows reset_codes and search_in_range of signoff/dalsine.toml.
+     - top at every corner in CI.
+   * - R4
+     - CI did not fit a machine of the project's kind: substep passed its 30 minutes and each top run took about 35 CPU minutes.
+     - high
+     - Substep at 20 ns a code; top without KLU and with fewer devices; every bench's time limit at least twice its CPU time.
+     - Time points and CPU time of every bench in the README.
+   * - R5
+     - An ngspice output file was committed.
+     - low
+     - Removed, and ignored.
+     - .gitignore.
+   * - R6
+     - With KLU and a larger time step the co-simulated logic's trim outputs came out wrong from the first nanoseconds (cells 1, 4, 7, 10 and 13 at code 0 during reset).
+     - high
+     - No KLU in any deck that carries the co-simulation; the top bench prints every trim code at the end of reset.
+     - Row reset_codes of the top bench at every corner.
+   * - N1
+     - CI does not fit a 2-core machine once the model, the flow and four faults are added.
+     - high
+     - A ledger per bench (top at most 37,000 time points, substep 5, cmp 0.25, shape 0.17 and model 0.5 CPU minutes a run), faults aimed at short rows.
+     - CPU time of every bench and of the whole CI in the README.
+   * - N2
+     - A crossing term applied once a transition cannot make the model agree, since the tone crosses 2.4 boundaries a sample.
+     - high
+     - The crossing bench plays the tone's own word steps and gives an area per boundary crossed, for each direction.
+     - The crossing bench; the model comes with a later part.
+   * - N3
+     - The trim range did not close at the first tolerances: cell-to-replica drift, shape, mismatch and the comparator took 7.9% of a 7.5% range.
+     - high
+     - Unit-based cells and replica, trim step held at 1.00 to 1.16% of a cell's current over the corners, trim centred on the measured drift.
+     - ``make calsweep``: worst margin of 4.45 trim steps over 60 runs.
+   * - N4
+     - Nothing trimmed the array under mismatch before the layout.
+     - medium
+     - The search replayed in Python (model/search.py) on block runs.
+     - ``make calsweep``, tests/test_search.py.
+   * - N5
+     - A fault in the drawn array's SPICE cannot move a model figure once the benches simulate its extraction.
+     - medium
+     - Circuit faults go into blocks that stay schematic.
+     - The planted faults in signoff/dalsine.toml and signoff/dalsine_array.toml.
