@@ -9,7 +9,8 @@ dalsine step: full-scale code steps with the search skipped
 .model logic_core d_cosim simulation="$ROOT/build/cosim/dalsine_cosim.so" delay={max(logic_delay, 1e-12)}
 
 * xspice devices cut trtol to 1 by default, which doubles the time points for no accuracy the figures need
-.option xtrtol=7 klu
+* no klu: it corrupts the bridges' outputs once the time step grows
+.option xtrtol=7
 
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
@@ -59,5 +60,6 @@ let gout = v(xdut.xsteer7.gout)
 let goutb = v(xdut.xsteer7.goutb)
 let gunit = v(xdut.xdivider.xu0.go)
 wrdata step_gates.txt gout goutb gunit
+rusage all
 .endc
 .end

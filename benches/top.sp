@@ -10,7 +10,8 @@ dalsine top: reset, calibration and the 20.5 mhz tone
 .model logic_core d_cosim simulation="$ROOT/build/cosim/dalsine_cosim.so" delay={max(logic_delay, 1e-12)}
 
 * xspice devices cut trtol to 1 by default, which doubles the time points for no accuracy the figures need
-.option xtrtol=7 klu
+* no klu: it corrupts the bridges' outputs once the time step grows
+.option xtrtol=7
 
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
@@ -51,5 +52,6 @@ let ivdd = -i(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt clk_cal rst_n ready outp outn ivdd
+rusage all
 .endc
 .end
