@@ -11,23 +11,23 @@ xbias VDD VSS IREF FSI7 FSI6 FSI5 FSI4 FSI3 FSI2 FSI1 FSI0 VBN VBC VPRE dalsine_
 xarray VDD VSS VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 dalsine_array
 xclock VDD VSS CLK CLK_CAL CKD CKC CKR CKRB dalsine_clock
 
-* steering: switches at 10 ua/um to out and outb, half that to mid; cal switches at 50 ua/um keep the cal bus under 200 ff
-xsteer0 VDD VSS X0 A0 M0 CALSEL0 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=1.92 wcal=1.0 wdp=0.84 wdn=0.42
-xsteer1 VDD VSS X1 A1 M1 CALSEL1 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=5.69 wcal=2.28 wdp=1.42 wdn=0.42
-xsteer2 VDD VSS X2 A2 M2 CALSEL2 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=9.24 wcal=3.7 wdp=2.31 wdn=0.58
-xsteer3 VDD VSS X3 A3 M3 CALSEL3 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=12.44 wcal=4.97 wdp=3.11 wdn=0.78
-xsteer4 VDD VSS X4 A4 M4 CALSEL4 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=15.15 wcal=6.06 wdp=3.79 wdn=0.95
-xsteer5 VDD VSS X5 A5 M5 CALSEL5 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=17.29 wcal=6.92 wdp=4.32 wdn=1.08
-xsteer6 VDD VSS X6 A6 M6 CALSEL6 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=18.76 wcal=7.5 wdp=4.69 wdn=1.17
-xsteer7 VDD VSS X7 A7 M7 CALSEL7 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=19.51 wcal=7.8 wdp=4.88 wdn=1.22
-xsteer8 VDD VSS X8 A8 M8 CALSEL8 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=19.51 wcal=7.8 wdp=4.88 wdn=1.22
-xsteer9 VDD VSS X9 A9 M9 CALSEL9 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=18.76 wcal=7.5 wdp=4.69 wdn=1.17
-xsteer10 VDD VSS X10 A10 M10 CALSEL10 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=17.29 wcal=6.92 wdp=4.32 wdn=1.08
-xsteer11 VDD VSS X11 A11 M11 CALSEL11 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=15.15 wcal=6.06 wdp=3.79 wdn=0.95
-xsteer12 VDD VSS X12 A12 M12 CALSEL12 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=12.44 wcal=4.97 wdp=3.11 wdn=0.78
-xsteer13 VDD VSS X13 A13 M13 CALSEL13 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=9.24 wcal=3.7 wdp=2.31 wdn=0.58
-xsteer14 VDD VSS X14 A14 M14 CALSEL14 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=5.69 wcal=2.28 wdp=1.42 wdn=0.42
-xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=1.92 wcal=1.0 wdp=0.84 wdn=0.42
+* steering: switches at 10 ua/um to out, mid and outb; cal switches at 50 ua/um keep the cal bus under 200 ff
+xsteer0 VDD VSS X0 A0 M0 CALSEL0 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
+xsteer1 VDD VSS X1 A1 M1 CALSEL1 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
+xsteer2 VDD VSS X2 A2 M2 CALSEL2 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=18.48 wcal=3.7 wdp=2.31 wdn=0.58
+xsteer3 VDD VSS X3 A3 M3 CALSEL3 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=24.87 wcal=4.97 wdp=3.11 wdn=0.78
+xsteer4 VDD VSS X4 A4 M4 CALSEL4 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=30.31 wcal=6.06 wdp=3.79 wdn=0.95
+xsteer5 VDD VSS X5 A5 M5 CALSEL5 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=34.58 wcal=6.92 wdp=4.32 wdn=1.08
+xsteer6 VDD VSS X6 A6 M6 CALSEL6 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=37.52 wcal=7.5 wdp=4.69 wdn=1.17
+xsteer7 VDD VSS X7 A7 M7 CALSEL7 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=39.02 wcal=7.8 wdp=4.88 wdn=1.22
+xsteer8 VDD VSS X8 A8 M8 CALSEL8 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=39.02 wcal=7.8 wdp=4.88 wdn=1.22
+xsteer9 VDD VSS X9 A9 M9 CALSEL9 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=37.52 wcal=7.5 wdp=4.69 wdn=1.17
+xsteer10 VDD VSS X10 A10 M10 CALSEL10 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=34.58 wcal=6.92 wdp=4.32 wdn=1.08
+xsteer11 VDD VSS X11 A11 M11 CALSEL11 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=30.31 wcal=6.06 wdp=3.79 wdn=0.95
+xsteer12 VDD VSS X12 A12 M12 CALSEL12 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=24.87 wcal=4.97 wdp=3.11 wdn=0.78
+xsteer13 VDD VSS X13 A13 M13 CALSEL13 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=18.48 wcal=3.7 wdp=2.31 wdn=0.58
+xsteer14 VDD VSS X14 A14 M14 CALSEL14 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
+xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
 
 xdivider VDD VSS MID L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 CKR CKRB OUT OUTB dalsine_divider
 xreplica VDD VSS VBN VPRE CALEN REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica

@@ -1,59 +1,48 @@
-.subckt dalsine_steer VDD VSS X A M CALSEL CKR CKRB OUT MID OUTB CAL wsw=4 wmid=2 wcal=2 wdp=1 wdn=0.42
+.subckt dalsine_steer VDD VSS X A M CALSEL CKR CKRB OUT MID OUTB CAL wsw=4 wmid=4 wcal=2 wdp=1 wdn=0.42
 
-* retiming flip-flops, capture on the falling edge of ckr
-* master open while ckr is high, slave while it is low; keepers are weak so the inputs overwrite them
-xam1 A CKR aM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
-xam2 A CKRB aM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
-xam3 aMB aM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum inverter
-xam4 aMB aM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x for equal edges, drives the slave
-xam5 aM aMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper, loses to the write path at ss and 0 c
-xam6 aM aMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
-xas1 aMB CKRB aS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
-xas2 aMB CKR aS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
-xas3 aQ aS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum inverter
-xas4 aQ aS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x for equal edges
-xas5 aS aQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
-xas6 aS aQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
+* outb select, decoded ahead of the latches so that all three switch gates are two stages from them
+xbn1 B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum nor2
+xbn2 B M VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum nor2
+xbp1 B A BP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*4+0.58} ps={2*4+0.58} ; series pair must overwrite the latch keeper at ss and 0 c
+xbp2 BP M VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*4+0.58} ps={2*4+0.58} ; as bp1
 
-xmm1 M CKR mM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
-xmm2 M CKRB mM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
-xmm3 mMB mM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum inverter
-xmm4 mMB mM VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x for equal edges, drives the slave
-xmm5 mM mMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper, loses to the write path at ss and 0 c
-xmm6 mM mMB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
-xms1 mMB CKRB mS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
-xms2 mMB CKR mS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
-xms3 mQ mS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum inverter
-xms4 mQ mS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x for equal edges
-xms5 mS mQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
-xms6 mS mQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
+* retiming latches, open while the ckr pulse is high just after the falling edge of clk
+* keepers are weak so the inputs overwrite them; a stopped clock leaves every latch closed
+xaw1 A CKR aS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
+xaw2 A CKRB aS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
+xaq1 aQ aS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; low threshold: a latch written high passes on early, one written low late
+xaq2 aQ aS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; so the switch turning on leads the one turning off
+xak1 aS aQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper, loses to the pass gate at ss and 0 c
+xak2 aS aQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
 
-* cal select, static during a run
-xcbp CB CALSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, static
-xcbn CB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, static
+xmw1 M CKR mS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as aw1
+xmw2 M CKRB mS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as aw2
+xmq1 mQ mS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as aq1
+xmq2 mQ mS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as aq2
+xmk1 mS mQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak1
+xmk2 mS mQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak2
 
-* outb gate logic: high when the cell is neither below k, nor k, nor on cal
-xg1 NB aS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x minimum, single device pulls nb up
-xg2 NB mS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as g1
-xg3 NB CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as g1
-xg4 NB aS G1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*1.26+0.58} ps={2*1.26+0.58} ; 3x, stack of three
-xg5 G1 mS G2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*1.26+0.58} ps={2*1.26+0.58} ; 3x, stack of three
-xg6 G2 CB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad={1.26*0.29} as={1.26*0.29} pd={2*1.26+0.58} ps={2*1.26+0.58} ; 3x, stack of three
+xbw1 B CKR bS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as aw1
+xbw2 B CKRB bS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as aw2
+xbq1 bQ bS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*1.68+0.58} ps={2*1.68+0.58} ; 2x aq1, since the nor2 driver is twice the load of an inverter
+xbq2 bQ bS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x aq2
+xbk1 bS bQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak1
+xbk2 bS bQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak2
 
 * low-crossing drivers: strong pull-up, weak pull-down, so a pair crosses high and the cell never opens
-xdop GOUT aS VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; wsw/8, about 60 ps rise into the switch gate
-xdon GOUT aS VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; a quarter of the pull-up, slow fall
-xdmp GMID mS VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; as xdop
-xdmn GMID mS VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; as xdon
-xdbp GOUTB NB VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; as xdop
-xdbn GOUTB NB VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; as xdon
-xdcp GCAL CB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; static gate, speed irrelevant
-xdcn GCAL CB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum
+xdop GOUT aQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; wsw/8, about 60 ps rise into the switch gate
+xdon GOUT aQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; a quarter of the pull-up, slow fall
+xdmp GMID mQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp*wmid/wsw} l=0.15 ad={wdp*wmid/wsw*0.29} as={wdp*wmid/wsw*0.29} pd={2*wdp*wmid/wsw+0.58} ps={2*wdp*wmid/wsw+0.58} ; scaled with the mid switch for the same edge
+xdmn GMID mQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn*wmid/wsw} l=0.15 ad={wdn*wmid/wsw*0.29} as={wdn*wmid/wsw*0.29} pd={2*wdn*wmid/wsw+0.58} ps={2*wdn*wmid/wsw+0.58} ; as dmp
+xdbp GOUTB bQ DP VDD sky130_fd_pr__pfet_01v8 w={2*wdp} l=0.15 ad={2*wdp*0.29} as={2*wdp*0.29} pd={4*wdp+0.58} ps={4*wdp+0.58} ; nor2 with calsel, series pair at twice the width
+xdbc DP CALSEL VDD VDD sky130_fd_pr__pfet_01v8 w={2*wdp} l=0.15 ad={2*wdp*0.29} as={2*wdp*0.29} pd={4*wdp+0.58} ps={4*wdp+0.58} ; as dbp
+xdbn GOUTB bQ VSS VSS sky130_fd_pr__nfet_01v8 w={1.3*wdn} l=0.15 ad={1.3*wdn*0.29} as={1.3*wdn*0.29} pd={2.6*wdn+0.58} ps={2.6*wdn+0.58} ; 1.3 don, evens the rising and falling delays
+xdbd GOUTB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, static
 
-* switches; gates at vdd when on, so x sits near vdd - 0.85 v
+* switches; gates at vdd when on, so x sits near vdd - 0.85 v whichever switch carries the cell
 xso OUT GOUT X VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58} ; 10 ua/um, saturated with the gate at vdd
 xsb OUTB GOUTB X VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58} ; as xso
-xsm MID GMID X VSS sky130_fd_pr__nfet_01v8 w={wmid} l=0.15 ad={wmid*0.29} as={wmid*0.29} pd={2*wmid+0.58} ps={2*wmid+0.58} ; half of xso, holds mid capacitance down
-xsc CAL GCAL X VSS sky130_fd_pr__nfet_01v8 w={wcal} l=0.15 ad={wcal*0.29} as={wcal*0.29} pd={2*wcal+0.58} ps={2*wcal+0.58} ; 50 ua/um, holds the cal bus under 200 ff
+xsm MID GMID X VSS sky130_fd_pr__nfet_01v8 w={wmid} l=0.15 nf=2 ad={wmid/2*0.29} as={wmid*0.29} pd={wmid+0.58} ps={2*wmid+1.16} ; as xso, so x moves little between mid and out; two fingers share one drain to halve its load on mid
+xsc CAL CALSEL X VSS sky130_fd_pr__nfet_01v8 w={wcal} l=0.15 ad={wcal*0.29} as={wcal*0.29} pd={2*wcal+0.58} ps={2*wcal+0.58} ; 50 ua/um, holds the cal bus under 200 ff; static, driven by the logic
 
 .ends dalsine_steer
