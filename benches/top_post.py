@@ -24,6 +24,7 @@ def figures(folder, start, vdd):
     return {
         "ready_cycles": measure.ready_cycles(time, table["clk_cal"], table["rst_n"], table["ready"], vdd),
         "sfdr_db": sfdr.sfdr_db(record),
+        "sfdr_settled_db": sfdr.sfdr_db(sfdr.settled_record(record)),
         "power_mw": measure.power_mw(time, table["ivdd"], vdd, start, stop),
     }
 

@@ -35,6 +35,16 @@ def resample_window(time, value, start, period=tone.CLOCK_PERIOD):
     return np.interp(points, time, value)
 
 
+def settled_record(record):
+    # the mean of the last quarter of each sample, held for the whole sample
+    record = np.asarray(record, dtype=float)
+    if record.shape != (RECORD_LENGTH,):
+        raise RecordError(f"expected {RECORD_LENGTH} points, got shape {record.shape}")
+    samples = record.reshape(tone.ANALYSED_SAMPLES, POINTS_PER_SAMPLE)
+    settled = samples[:, -(POINTS_PER_SAMPLE // 4):].mean(axis=1)
+    return zero_order_hold(settled)
+
+
 def spectrum(record):
     record = np.asarray(record, dtype=float)
     if record.shape != (RECORD_LENGTH,):

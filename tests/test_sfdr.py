@@ -158,3 +158,28 @@ def test_nan_in_time_record_fails():
     value[-1] = np.inf
     with pytest.raises(RecordError, match="non-finite"):
         sfdr.resample_window(time, value, 1e-7)
+
+
+# settled transfer
+
+def test_settled_record_ignores_the_first_three_quarters():
+    record = ideal_record()
+    rng = np.random.default_rng(3)
+    glitched = record.copy().reshape(tone.ANALYSED_SAMPLES, sfdr.POINTS_PER_SAMPLE)
+    glitched[:, :12] += rng.normal(0, 0.05, size=(tone.ANALYSED_SAMPLES, 1))
+    glitched = glitched.ravel()
+    assert sfdr.sfdr_db(glitched) < 45
+    assert sfdr.sfdr_db(sfdr.settled_record(glitched)) == pytest.approx(62.16, abs=0.01)
+
+
+def test_settled_record_reads_the_last_quarter():
+    record = ideal_record().reshape(tone.ANALYSED_SAMPLES, sfdr.POINTS_PER_SAMPLE).copy()
+    record[:, 12:] += 0.5
+    settled = sfdr.settled_record(record.ravel())
+    np.testing.assert_allclose(settled, ideal_record() + 0.5, rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("length", [4095, 4097])
+def test_settled_record_wrong_length_fails(length):
+    with pytest.raises(RecordError):
+        sfdr.settled_record(np.zeros(length))
