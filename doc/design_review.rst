@@ -15,7 +15,7 @@ The architecture was reviewed before design work by readers who had only the req
    * - DR1
      - Retiming latches transparent while CLK is low pass the next code, which the zero-delay co-simulation launches within tens of ps, so the switches move 2 ns early.
      - high
-     - Falling-edge master-slave flip-flops on the retiming clock (dalsine_steer, dalsine_divider), with about 2 ns of setup and hold for the logic.
+     - Retiming latches opened by a short pulse that dalsine_clock makes from each falling edge of CLK (dalsine_steer, dalsine_divider). The logic keeps about 2 ns of setup; the pulse closes 1.1 ns (tt) to 1.3 ns (slow_cold) after the falling edge, which leaves 0.7 to 0.9 ns of hold before the next rising edge.
      - ``make dr1``: step and top with the co-simulation output delay at 0 and at 1.5 ns, switch-gate crossings compared. Output-delay constraints on A, M and L come with the flow.
    * - DR2
      - One PMOS mirror for all replica branches is either inaccurate (0.5% sigma at cells 0 and 15) or too slow after a branch change (1 to 3 uA off in the MSB window).
@@ -40,7 +40,7 @@ The architecture was reviewed before design work by readers who had only the req
    * - DR6
      - The charge on MID between segments lowers SFDR by 1.3 to 3.8 dB against a static model.
      - medium
-     - MID capacitance kept under 300 fF, and the model takes the MID term from a divider block run.
+     - MID capacitance kept under 300 fF (about 297 fF at tt, design note "Transient at every segment boundary"), and the model takes the MID term from a divider block run.
      - Comes with the model: divider and steer blocks playing the tone at typical, against the model with and without the term.
    * - DR7
      - Steps at plus and minus 1.48% antisymmetric about mid-scale meet the 1.5% row and give 44.3 dB.

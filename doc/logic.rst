@@ -226,8 +226,8 @@ it is enabled, the rising edge of ``clk`` loads
 
     a[i] = (i < k),    m[i] = (i = k),    l[j] = (j < f),    where WORD = 16k + f,
 
-and while it is disabled it loads zeros, so WORD is ignored until READY. The retiming flip-flops
-capture A, M and L at the following falling edge of the buffered clock. After READY rises, the first
+and while it is disabled it loads zeros, so WORD is ignored until READY. The retiming latches
+capture A, M and L in a short pulse that starts at the following falling edge of CLK. After READY rises, the first
 decoded word appears at the third rising edge of ``clk``.
 
 Co-simulation

@@ -93,3 +93,89 @@ The runs below were made with ``signoff sim`` while the design was brought up, o
      - none in the bench
 
 The substep bench drives the decoded inputs from bench sources and has no logic. The cmp runs with 20 mismatch samples at each corner are listed in the comparator reference.
+
+Segment crossing and retiming latches
+-------------------------------------
+
+The crossing testbench (benches/crossing.sp) plays the tone's first 25 words, each held for two
+sample periods, through dalsine_core with the decoded inputs from bench sources. Its figures before
+and after the change of the steering cells, divider and clock are in the design note "Transient at
+every segment boundary". Each run took about 3 minutes of CPU and 4,540 accepted time points at
+tt (``signoff sim signoff/dalsine.toml crossing --corner tt``).
+
+MID capacitance was estimated at tt by an AC run of the devices on MID alone, biased at their
+operating point with cell 7 selected and 15 divider units on OUT: 325 fF before and 267 fF after,
+plus the 30 fF wire estimate of dalsine_core. This is a schematic estimate, not an extraction.
+
+The retiming pulse and latch were run alone (dalsine_clock with 48 latches on CKR and CKRB,
+ngspice directly) at the three corners, with CLK stopped for 3.3 µs high and then low while the
+data input changed. Every latch kept its state through both stops.
+
+.. list-table:: Retiming pulse and latch, schematic
+   :header-rows: 1
+
+   * - Corner
+     - CLK falling edge to CKR rising (ns)
+     - Pulse width (ns)
+     - CLK falling edge to latch output (ns)
+   * - tt
+     - 0.21
+     - 0.88
+     - 0.64
+   * - slow_cold
+     - 0.55
+     - 0.74
+     - 1.20
+   * - fast_hot
+     - 0.17
+     - 0.83
+     - 0.46
+
+The top bench was run at tt before and after the change, one at a time, without KLU. CPU time is
+that of the ngspice process. Other simulations shared the machine during both runs.
+
+.. list-table:: ``signoff sim signoff/dalsine.toml top --corner tt``, schematic
+   :header-rows: 1
+
+   * - Circuit
+     - Devices in dalsine_core
+     - sfdr_db
+     - Settled transfer (dB)
+     - ready_cycles
+     - power_mw
+     - Accepted time points
+     - CPU (min)
+   * - master-slave flip-flops
+     - 1419
+     - 52.1
+     - 61.5
+     - 171
+     - 8.73
+     - 45,817
+     - 42
+   * - pulsed latches, levelled MID path
+     - 1171
+     - 52.1
+     - 57.8
+     - 171
+     - 8.71
+     - 46,626
+     - 27.8
+
+The settled transfer is ``sfdr_settled_db`` of top_post.py on the same record; for the run before
+the change it was computed afterwards from its top.txt. The top bench was not run at slow_cold or
+fast_hot after the change.
+
+Fitted over the 253 analysed samples with a step, as in the crossing testbench, the area per
+boundary crossed fell from +0.99 and −0.64 mV·ns (rising, falling) to −0.01 and −0.05 mV·ns, with
+delays of 0.762 and 0.796 ns. The whole record still gives 52.1 dB, because the settled transfer
+lost 3.7 dB and the part of each sample's area that neither the delay nor the boundary count
+explains grew from 0.54 to 0.84 mV·ns rms. The largest spur of both records is now at bin 75.
+
+The step testbench at tt after the change gave settle_ns 1.38 (1.52 before) in 4.1 minutes of CPU
+without KLU.
+
+After the change the substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep
+--corner slow_cold``) gave error_lsb 0.129 at code 0, against 0.019 before and the 0.5 limit. The
+low-threshold divider units with 0.15 µm channels split the smallest cell less evenly than the
+3.4 × 0.5 µm units did. The run took 14 minutes of CPU.

@@ -7,7 +7,7 @@ dalsine is a self-calibrating sine-shaping current DAC on SKY130 for the IF path
  IREF, FS[7:0] -> logic FS override -> bias -VBN,VBC-+-> array: 16 cells + trims -X[15:0]-> steer x16 -> OUT, OUTB
                                                       |        ^ TRIM[63:0]                      | MID  | CAL bus
                                                       +-> replica, 8 branches -> CAL <-----------)------+
- WORD[7:0], CLK -> logic decode -> A,M,L -> retiming flops          divider x16 <-MID --+         comparator -> CMP
+ WORD[7:0], CLK -> logic decode -> A,M,L -> retiming latches        divider x16 <-MID --+         comparator -> CMP
  CLK_CAL, RST_N, CAL_EN -> logic search -> CALSEL, REPSEL, TRIM, PRE, STB               OUT, OUTB      |
  READY, CAL_ERR <- logic <-------------------------------------------------------------------------- CMP
 ```
@@ -31,6 +31,8 @@ The figures come from the whole `signoff run` in CI (`make check`). The comparat
 | Comparator trip point from the replica, 20 samples | ≤ 192 nA | 122 nA | 97 nA | 134 nA | cmp |
 
 READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8 for the FS restore, plus the launching edge. The calibrated step errors, the model's SFDR over mismatch and its agreement with the transistors, the logic bench and reset test, and the flow are not built yet.
+
+The steering cells, divider and clock changed after that run (design note "Transient at every segment boundary"). Run alone at typical afterwards, the top bench gives the same SFDR, 52.1 dB, and the other corners have not been run since.
 
 ![tone at typical](doc/top_tt.png)
 
@@ -71,15 +73,16 @@ Layout of the project
 Simulation cost
 ---------------
 
-The whole circuit (dalsine_core) holds 1417 transistors and MOS capacitors (`python3 tools/device_count.py`), and the logic is co-simulated as a Verilator library. CPU times are for one ngspice thread on this project's machine, from `signoff sim` runs at typical while the design was brought up (Verification records, Bench runs).
+The whole circuit (dalsine_core) holds 1171 transistors and MOS capacitors (`python3 tools/device_count.py`), and the logic is co-simulated as a Verilator library. CPU times are for one ngspice thread on this project's machine, from `signoff sim` runs at typical while the design was brought up (Verification records, Bench runs).
 
 | Bench | Holds | Simulated | CPU at tt |
 |---|---|---|---|
-| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 21 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 3.2 min |
+| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 28 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 4.1 min |
 | substep | dalsine_core with the decoded inputs from bench sources, output load | 10.26 us, one code every 40 ns | 13.6 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | 11 s a sample |
+| crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | 3 min |
 
-The top bench holds the sample clock still through the search, which halved its run time (design note "Top bench over its time limit"). CI ran `signoff run` in 16.6 minutes of wall time on 8 cores, with the three top runs in parallel.
+The top bench holds the sample clock still through the search, which halved its run time (design note "Top bench over its time limit"). The top and step figures are from runs without KLU on a shared machine, where the top bench took 42 minutes before the retiming flip-flops became pulsed latches (Verification records, Segment crossing and retiming latches). CI ran `signoff run` in 16.6 minutes of wall time on 8 cores, with the three top runs in parallel.
 
 Python packages: numpy, scipy and matplotlib (installed from PyPI by CI), pytest for the tests.
