@@ -40,7 +40,7 @@ The architecture was reviewed before design work by readers who had only the req
    * - DR6
      - The charge on MID between segments lowers SFDR by 1.3 to 3.8 dB against a static model.
      - medium
-     - MID capacitance kept under 300 fF (about 297 fF at tt, design note "Transient at every segment boundary"), and the model takes the MID term from a divider block run.
+     - MID capacitance kept under 300 fF (about 344 fF at tt after the change, over the budget; design note "Transient at every segment boundary"), and the model takes the MID term from a divider block run.
      - Comes with the model: divider and steer blocks playing the tone at typical, against the model with and without the term.
    * - DR7
      - Steps at plus and minus 1.48% antisymmetric about mid-scale meet the 1.5% row and give 44.3 dB.

@@ -104,8 +104,8 @@ every segment boundary". Each run took about 3 minutes of CPU and 4,540 accepted
 tt (``signoff sim signoff/dalsine.toml crossing --corner tt``).
 
 MID capacitance was estimated at tt by an AC run of the devices on MID alone, biased at their
-operating point with cell 7 selected and 15 divider units on OUT: 325 fF before and 267 fF after,
-plus the 30 fF wire estimate of dalsine_core. This is a schematic estimate, not an extraction.
+operating point with cell 7 selected and 15 divider units on OUT: 325 fF before and 314 fF after,
+plus the 30 fF wire estimate of dalsine_core, so about 344 fF against the 300 fF budget. This is a schematic estimate, not an extraction.
 
 The retiming pulse and latch were run alone (dalsine_clock with 48 latches on CKR and CKRB,
 ngspice directly) at the three corners, with CLK stopped for 3.3 µs high and then low while the
@@ -153,7 +153,7 @@ that of the ngspice process. Other simulations shared the machine during both ru
      - 8.73
      - 45,817
      - 42
-   * - pulsed latches, levelled MID path
+   * - pulsed latches, levelled MID path, 2 × 0.15 µm units
      - 1171
      - 52.1
      - 57.8
@@ -161,21 +161,30 @@ that of the ngspice process. Other simulations shared the machine during both ru
      - 8.71
      - 46,626
      - 27.8
+   * - the same with 2 × 0.5 µm units (committed)
+     - 1171
+     - 54.7
+     - 61.5
+     - 171
+     - 8.72
+     - 46,624
+     - 20.2
 
 The settled transfer is ``sfdr_settled_db`` of top_post.py on the same record; for the run before
 the change it was computed afterwards from its top.txt. The top bench was not run at slow_cold or
 fast_hot after the change.
 
 Fitted over the 253 analysed samples with a step, as in the crossing testbench, the area per
-boundary crossed fell from +0.99 and −0.64 mV·ns (rising, falling) to −0.01 and −0.05 mV·ns, with
-delays of 0.762 and 0.796 ns. The whole record still gives 52.1 dB, because the settled transfer
+boundary crossed fell from +0.99 and −0.64 mV·ns (rising, falling) to −0.01 and −0.05 mV·ns with
+the 0.15 µm units and to +0.15 and −0.24 mV·ns with the 0.5 µm units, with delays of 0.769 and
+0.810 ns. With the 0.15 µm units the whole record still gave 52.1 dB, because the settled transfer
 lost 3.7 dB and the part of each sample's area that neither the delay nor the boundary count
-explains grew from 0.54 to 0.84 mV·ns rms. The largest spur of both records is now at bin 75.
+explains grew from 0.54 to 0.84 mV·ns rms.
 
 The step testbench at tt after the change gave settle_ns 1.38 (1.52 before) in 4.1 minutes of CPU
 without KLU.
 
-After the change the substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep
---corner slow_cold``) gave error_lsb 0.129 at code 0, against 0.019 before and the 0.5 limit. The
-low-threshold divider units with 0.15 µm channels split the smallest cell less evenly than the
-3.4 × 0.5 µm units did. The run took 14 minutes of CPU.
+The substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep --corner
+slow_cold``) gave error_lsb 0.129 at code 0 with 2 × 0.15 µm low-threshold divider units and 0.022
+at code 240 with the committed 2 × 0.5 µm units, against 0.019 before and the 0.5 limit. Each run
+took 14 minutes of CPU.

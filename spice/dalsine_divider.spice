@@ -37,7 +37,7 @@ xdbp GB fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42
 xdbn GB fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; half the pull-up, slow turn-off
 
 * unit switches, 24 ua at the largest step
-xso OUT GO MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; low vt lifts mid to about 1.03 v for the mid switch; small w*l for mid capacitance
-xsb OUTB GB MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; as so
+xso OUT GO MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; low vt lifts mid to about 0.94 v for the mid switch; l = 0.5 keeps the split from following out - outb
+xsb OUTB GB MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; as so
 
 .ends dalsine_divider_unit

@@ -67,11 +67,14 @@ feedthrough from the switch gates was not turned off on its own.
 Fix
 ---
 
-- The divider units are low-threshold devices (nfet_01v8_lvt, 2 × 0.15 µm), which lifts MID to
-  about 1.03 V, and the MID switch is as wide as the OUT and OUTB switches, so X moves by about
-  55 mV instead of 160 mV when cell 7 joins or leaves MID (operating point of the devices on MID).
-- MID capacitance falls to about 297 fF: the units' gate area is a fifth of what it was, and each
-  MID switch has two fingers sharing one drain on MID.
+- The divider units are low-threshold devices (nfet_01v8_lvt, 2 × 0.5 µm), which lifts MID to
+  about 0.94 V with cell 7 selected, and the MID switch is as wide as the OUT and OUTB switches,
+  so X moves by about 80 mV instead of 160 mV when cell 7 joins or leaves MID (operating point of
+  the devices on MID).
+- Each MID switch has two fingers sharing one drain on MID, which holds MID at about 344 fF in
+  spite of the wider switch. That is over the 300 fF budget. Units of 2 × 0.15 µm gave 297 fF and
+  the same crossing figures, but their split followed the voltage between OUT and OUTB: the substep
+  error at slow_cold rose to 0.129 and the top bench's settled transfer to 57.8 dB.
 - The OUTB select B = NOR(A, M) is formed ahead of the retiming latches and latched with A and M, so
   all three gates are two stages from their latches. The latch output inverters have a low
   threshold (NMOS twice the PMOS), so the switch that turns on leads the one that turns off even
@@ -87,33 +90,31 @@ Fix
      - delay_fall_ns
      - delay_skew_ps
    * - tt
-     - +0.07
-     - +0.14
-     - 0.710
-     - 0.720
-     - −10.5
+     - +0.17
+     - −0.03
+     - 0.712
+     - 0.733
+     - −20.8
    * - slow_cold
-     - +0.03
-     - +0.24
-     - 1.148
-     - 1.190
-     - −41.9
+     - +0.15
+     - +0.08
+     - 1.151
+     - 1.205
+     - −54.3
    * - fast_hot
-     - +0.10
-     - +0.05
-     - 0.602
-     - 0.596
-     - +6.3
+     - +0.21
+     - −0.13
+     - 0.605
+     - 0.607
+     - −2.8
 
-The area is within 0.5 mV·ns a boundary at every corner. The rising and falling delays are within
-30 ps at tt and fast_hot but 42 ps apart at slow_cold, which is still open. The fit residual, the
-part of each step's area that neither the delay nor the boundary count explains, is 0.8 mV·ns at
-tt and 1.2 mV·ns at slow_cold against 0.6 mV·ns before.
+The tt row was run with ngspice directly on the deck that signoff writes, the others with
+``signoff sim``. The area is within 0.5 mV·ns a boundary at every corner. The rising and falling
+delays are within 30 ps at tt and fast_hot but 54 ps apart at slow_cold (29 ps before), which is
+still open. The fit residual, the part of each step's area that neither the delay nor the boundary
+count explains, is 0.7 mV·ns at tt and 1.0 mV·ns at slow_cold against 0.6 and 0.7 mV·ns before.
 
 On the top testbench at tt (``signoff sim signoff/dalsine.toml top --corner tt``, schematic), the
-area per boundary crossed fell from +0.99 and −0.64 to −0.01 and −0.05 mV·ns, but sfdr_db stayed at
-52.1 dB: the settled transfer fell from 61.5 to 57.8 dB and the unexplained part of each sample's
-area grew from 0.54 to 0.84 mV·ns. The settled levels of the crossing testbench show the same
-static loss (0.019% of full scale rms before, 0.044% after, trims at code 8), and the substep error
-at slow_cold rose from 0.019 to 0.129. Both point at the 0.15 µm divider units, whose split follows
-the voltage difference between OUT and OUTB. The 55 dB goal is not met yet.
+area per boundary crossed fell from +0.99 and −0.64 to +0.15 and −0.24 mV·ns, and sfdr_db went from
+52.1 to 54.7 dB, with the settled transfer at 61.5 dB (61.5 before). The 55 dB goal is
+missed by 0.3 dB at tt, and slow_cold and fast_hot have not been run on the top testbench since.

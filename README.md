@@ -32,7 +32,7 @@ The figures come from the whole `signoff run` in CI (`make check`). The comparat
 
 READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8 for the FS restore, plus the launching edge. The calibrated step errors, the model's SFDR over mismatch and its agreement with the transistors, the logic bench and reset test, and the flow are not built yet.
 
-The steering cells, divider and clock changed after that run (design note "Transient at every segment boundary"). Run alone at typical afterwards, the top bench gives the same SFDR, 52.1 dB, and the other corners have not been run since.
+The steering cells, divider and clock changed after that run (design note "Transient at every segment boundary"). Run alone at typical afterwards, the top bench gives 54.7 dB, and the other corners have not been run since.
 
 ![tone at typical](doc/top_tt.png)
 
@@ -77,7 +77,7 @@ The whole circuit (dalsine_core) holds 1171 transistors and MOS capacitors (`pyt
 
 | Bench | Holds | Simulated | CPU at tt |
 |---|---|---|---|
-| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 28 min |
+| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 20.2 min |
 | step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 4.1 min |
 | substep | dalsine_core with the decoded inputs from bench sources, output load | 10.26 us, one code every 40 ns | 13.6 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | 11 s a sample |
