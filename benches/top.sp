@@ -10,7 +10,8 @@ dalsine top: reset, calibration and the 20.5 mhz tone
 .model logic_core d_cosim simulation="$ROOT/build/cosim/dalsine_cosim.so" delay={max(logic_delay, 1e-12)}
 
 * xspice devices cut trtol to 1 by default, which doubles the time points for no accuracy the figures need
-.option xtrtol=7 klu
+* no klu: it corrupts the bridges' outputs once the time step grows
+.option xtrtol=7
 
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
@@ -121,5 +122,6 @@ let trim_61 = v(trim61)
 let trim_62 = v(trim62)
 let trim_63 = v(trim63)
 wrdata top_trims.txt cal_err trim_0 trim_1 trim_2 trim_3 trim_4 trim_5 trim_6 trim_7 trim_8 trim_9 trim_10 trim_11 trim_12 trim_13 trim_14 trim_15 trim_16 trim_17 trim_18 trim_19 trim_20 trim_21 trim_22 trim_23 trim_24 trim_25 trim_26 trim_27 trim_28 trim_29 trim_30 trim_31 trim_32 trim_33 trim_34 trim_35 trim_36 trim_37 trim_38 trim_39 trim_40 trim_41 trim_42 trim_43 trim_44 trim_45 trim_46 trim_47 trim_48 trim_49 trim_50 trim_51 trim_52 trim_53 trim_54 trim_55 trim_56 trim_57 trim_58 trim_59 trim_60 trim_61 trim_62 trim_63
+rusage all
 .endc
 .end

@@ -27,6 +27,7 @@ def figures(folder, start, vdd):
     results = {
         "ready_cycles": measure.ready_cycles(time, table["clk_cal"], table["rst_n"], table["ready"], vdd),
         "sfdr_db": sfdr.sfdr_db(record),
+        "sfdr_settled_db": sfdr.sfdr_db(sfdr.settled_record(record)),
         "power_mw": measure.power_mw(time, table["ivdd"], vdd, start, stop),
     }
     results.update(calibration(folder, vdd))
