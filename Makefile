@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
 
 all: build
 
@@ -84,6 +84,19 @@ calsweep:
 	done; \
 	$(PYTHON) -m model.calsweep --samples $(CALSWEEP_SAMPLES) \
 		$(foreach corner,$(CALSWEEP_CORNERS),$(corner)=build/calsweep/$(corner)) || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossed corners of tools/crossed.toml, one run after another
+CROSSED_CORNERS := ss_high_cold ff_low_hot ss_low_hot ff_high_cold ss_passives_low ff_passives_high
+CROSSED_BENCHES ?= track cmp step crossing
+
+crossed: build layout
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+		for corner in $(CROSSED_CORNERS); do \
+			signoff sim tools/crossed.toml $$bench --corner $$corner -j 1 || status=1; \
+		done; \
+	done; \
 	exit $$status
 
 clean:
