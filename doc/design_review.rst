@@ -80,8 +80,8 @@ The circuit as first landed was read block by block against its CI records, and 
    * - R2
      - The segment crossing's transient costs about 10 dB: an area of +1.0 and −0.6 mV·ns for every segment boundary a sample crosses at tt.
      - high
-     - See the design note on the segment crossing.
-     - The crossing bench at three corners; top at every corner.
+     - The cell on MID reached the outputs 50 to 60 ps after the cells that cross a boundary whole. Low-threshold divider units of 2 × 0.5 µm, a MID switch as wide as the OUT and OUTB switches, and OUTB's select latched beside A and M bring the paths into step (design note "Transient at every segment boundary").
+     - The crossing bench at three corners (at most 0.21 mV·ns a boundary); top at every corner.
    * - R3
      - A search that runs off its range passes unseen, since the top bench printed neither CAL_ERR nor the codes.
      - medium
@@ -90,7 +90,7 @@ The circuit as first landed was read block by block against its CI records, and 
    * - R4
      - CI did not fit a machine of the project's kind: substep passed its 30 minutes and each top run took about 35 CPU minutes.
      - high
-     - Substep at 20 ns a code; top without KLU and with fewer devices; every bench's time limit at least twice its CPU time.
+     - Top without KLU, with a 2 ns largest step and pulsed retiming latches (1,153 devices instead of 1,417); substep at 20 ns a code into the load's DC equivalent with KLU; every bench's time limit at least twice its CPU time.
      - Time points and CPU time of every bench in the README.
    * - R5
      - An ngspice output file was committed.

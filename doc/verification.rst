@@ -70,61 +70,175 @@ model/search.py replays the search of the logic (rtl/dalsine_search.sv) on these
 
 ``make calsweep`` runs ``signoff sim signoff/dalsine.toml calibration --corner CORNER --samples 20 -j 2 --out build/calsweep/CORNER`` at tt, slow_cold and fast_hot, one corner after another, and model/calsweep.py summarises the runs. Every figure is from the schematic of the blocks as they are in this tree. A run that fails counts against both step limits. The worst step error and margin are over the runs that finished.
 
-.. list-table:: make calsweep, schematic, 20 samples a corner
+The first sweep, on the cells as first landed (schematic), failed at every corner: runs whose trim
+fell at the major carry (6 of 20 at tt and slow_cold, 3 at fast_hot; design note "Trim not monotonic
+at the major carry"), CAL_ERR in every finished run at slow_cold and fast_hot with step errors up to
+8.2%, and branch shares with a sigma up to 0.34% (design note "Cells and replica apart over the
+corners"). The sweep below was run on the cells, trims and replica built from one finger, with the
+drawn array's extraction.
+
+.. list-table:: make calsweep, 20 samples a corner, extracted array with the other blocks as schematic
    :header-rows: 1
 
    * - Corner
-     - Failed runs
-     - Steps within 1.5%
+     - Runs failed
+     - Every step within 1.5%
      - Within 0.75%
      - Worst step error
      - Worst margin (trim steps)
      - CAL_ERR
-   * - tt, 1.8 V, 27 C
-     - 6
-     - 12 of 20
-     - 3 of 20
-     - 1.96%
-     - 2.00
-     - 0 of 14
-   * - slow_cold, 1.62 V, 0 C
-     - 6
-     - 0 of 20
-     - 0 of 20
-     - 8.16%
-     - −23.1
-     - 14 of 14
-   * - fast_hot, 1.98 V, 85 C
-     - 3
-     - 6 of 20
-     - 0 of 20
-     - 2.01%
-     - −1.52
-     - 17 of 17
+   * - tt
+     - 0
+     - 20 of 20
+     - 10 of 20
+     - 1.05%
+     - 5.26
+     - 0
+   * - slow_cold
+     - 0
+     - 20 of 20
+     - 9 of 20
+     - 1.17%
+     - 4.51
+     - 0
+   * - fast_hot
+     - 0
+     - 20 of 20
+     - 11 of 20
+     - 0.98%
+     - 5.79
+     - 0
 
-The sweep fails at every corner. Samples 3, 8, 11, 15, 17 and 18 fail at tt and slow_cold, and samples 3, 8 and 18 at fast_hot, because the current of a cell falls from trim code 7 to code 8 (by up to 1.55 trim steps), almost always in cell 0 or 15 (design note "Trim not monotonic at the major carry"). At slow_cold every finished run raises CAL_ERR: cells 0, 1 and 15 end at code 15, cell 14 at 14 or 15, and the worst error, 5.5 to 8.2%, is that of cell 0 or 15. At fast_hot every finished run raises CAL_ERR with cell 15 at code 0 and cell 0 at 0 or 1, and the worst errors, 1.1 to 2.0%, lie in cells 0 to 2 and 13 to 15. Both come from cells and replica that move apart over the corners, in level and in the replica's shape (design note "Cells and replica apart over the corners"). At tt the search stays within its range, and the two runs over 1.5% end with their worst cell at code 7, next to the major carry.
+No run's trim falls at a carry. The stretch figure, every step within 0.75% in 19 of 20 runs, is not
+met at any corner.
 
-Without mismatch (``signoff sim signoff/dalsine.toml calibration --corner CORNER``) the bench gives a worst step error of 0.45% at tt, 6.14% at slow_cold and 1.67% at fast_hot, with margins of 4.55, −12.6 and −0.04 trim steps, and CAL_ERR at slow_cold and fast_hot.
-
-.. list-table:: Replica branches over mismatch, sigma over mean (%), same runs
+.. list-table:: Replica branch share of the eight, sigma over mean (%), same runs
    :header-rows: 1
 
    * - Corner
-     - Branch current, bias block included
-     - Share of the eight branches
+     - b0
+     - b1
+     - b2
+     - b3
+     - b4
+     - b5
+     - b6
+     - b7
    * - tt
-     - 6.89 to 7.24
-     - 0.12 to 0.33
+     - 0.27
+     - 0.27
+     - 0.28
+     - 0.23
+     - 0.16
+     - 0.18
+     - 0.13
+     - 0.20
    * - slow_cold
-     - 6.55 to 6.94
-     - 0.12 to 0.34
+     - 0.29
+     - 0.29
+     - 0.30
+     - 0.25
+     - 0.18
+     - 0.20
+     - 0.14
+     - 0.21
    * - fast_hot
-     - 7.27 to 7.58
-     - 0.17 to 0.29
+     - 0.24
+     - 0.24
+     - 0.25
+     - 0.20
+     - 0.14
+     - 0.17
+     - 0.11
+     - 0.18
 
-The branch currents spread by about 7% together, because VBN does. The bias block builds its reference diode, FS mirror, PMOS mirror and VBN diode from m copies, and m copies share one mismatch draw, so each of those devices mismatches as one small device. Cells and replica both follow VBN, but not by the same amount while they differ in geometry: at fast_hot the worst margin correlates with branch 0's current at −0.86. The share of the eight branches leaves out what moves every branch alike, and shows the replica's own mismatch near the budget of 0.3% (0.34% at most, branch 1 at slow_cold). That share also takes out a little of each branch's own spread.
+Every branch is within the plan's 0.3%. The branch currents themselves spread by 0.7 to 0.9% together,
+which is the bias block's mismatch moving VBN; the shares leave that out, and so does the search,
+since cells and branches follow VBN alike.
 
-A sample took 14 to 18 s of CPU (user time of the whole sweep divided by its runs, with the machine shared and other simulations running beside it), most of it in the cmp testbench's eight transients. The bench's time limit is 2 minutes.
+A sample took 14 to 18 s of CPU on the first cells (user time of the whole sweep divided by its runs, with the machine shared), most of it in the cmp testbench's eight transients. One run at tt on the rebuilt cells took 22 s of wall time (signoff sim, schematic array). No row uses the bench yet, so CI does not run it; its time limit is 2 minutes.
+
+Cells against the replica over the corners
+------------------------------------------
+
+benches/track.sp holds the bias block at FS 160, the array and the replica. Each cell's X node goes
+through a CAL switch of its steering cell's size into a copy of VPRE, and the replica's branches go
+one at a time into CAL at the same level. It takes operating points at trim codes 8, 0, 1 and 15 for
+every cell and one for each branch (benches/track_post.py, model/tracking.py). The figures below
+come from ``signoff sim signoff/dalsine.toml track`` at the three corners and ``signoff sim
+tools/crossed.toml track`` (``make crossed``) at the crossed ones, on the extracted array. The plan
+asks for every cell within ±2% of its branch, every branch share within ±0.2% and a trim step of
+0.9 to 1.25% of the cell at every corner; all three hold everywhere. The bench holds no resistor or
+capacitor of the kit in its DC paths, so the crossed passives give the figures of their process
+corner.
+
+.. list-table:: benches/track.sp, extracted array, every trim at code 8, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Cell over its branch, less 1 (%)
+     - Worst branch share (%)
+     - Trim step (% of the cell)
+     - Null code
+     - Untrimmed step error (%)
+   * - tt, 1.8 V, 27 C
+     - −0.98 to +0.37
+     - +0.04
+     - 1.07 to 1.09
+     - 7.7 to 8.9
+     - 0.72
+   * - slow_cold, ss, 1.62 V, 0 C
+     - −1.57 to +0.07
+     - −0.19
+     - 1.00 to 1.05
+     - 8.0 to 9.5
+     - 0.78
+   * - fast_hot, ff, 1.98 V, 85 C
+     - −0.53 to +0.41
+     - +0.13
+     - 1.10 to 1.16
+     - 7.6 to 8.5
+     - 0.64
+   * - ss, 1.98 V, 0 C
+     - −1.28 to +0.33
+     - −0.18
+     - 1.05 to 1.08
+     - 7.7 to 9.2
+     - 0.79
+   * - ff, 1.62 V, 85 C
+     - −0.78 to +0.11
+     - +0.13
+     - 1.08 to 1.10
+     - 7.9 to 8.7
+     - 0.63
+   * - ss, 1.62 V, 85 C
+     - −1.39 to −0.07
+     - −0.04
+     - 1.05 to 1.07
+     - 8.1 to 9.3
+     - 0.71
+   * - ff, 1.98 V, 0 C
+     - −0.89 to +0.40
+     - +0.06
+     - 1.07 to 1.12
+     - 7.6 to 8.8
+     - 0.70
+   * - ss, 1.62 V, 0 C, res and cap low
+     - −1.57 to +0.07
+     - −0.19
+     - 1.00 to 1.05
+     - 8.0 to 9.5
+     - 0.78
+   * - ff, 1.98 V, 85 C, res and cap high
+     - −0.53 to +0.41
+     - +0.13
+     - 1.10 to 1.16
+     - 7.6 to 8.5
+     - 0.64
+
+The null code is where a cell would equal its branch on its mean trim step; the search lands within
+half a step of it, and code 7.5 is the centre of the range. With 20 mismatch samples at tt the cells
+stay within −1.71% to +1.48% of their branches (schematic array, ``signoff sim ... track --samples 20``).
 
 Bench runs
 ----------
