@@ -78,5 +78,6 @@ let ioutb = tran1.ioutb_code
 set wr_singlescale
 set wr_vecnames
 wrdata substep.txt iout ioutb
+rusage all
 .endc
 .end

@@ -16,9 +16,10 @@ dalsine top: reset, calibration and the 20.5 mhz tone
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-* the sample clock stops through the search and restarts 170 ns before READY; with ideal
+* the sample clock runs ten cycles, which load the calmode synchroniser and the retiming latches,
+* then stops through the search and restarts 170 ns before READY; with ideal
 * supplies it has no path into CAL, and running it there would double the run time
-vclk CLKS CLKR PULSE(0 {vdd} 1n 100p 100p 1.9n 4n 50)
+vclk CLKS CLKR PULSE(0 {vdd} 1n 100p 100p 1.9n 4n 10)
 vclkr CLKR 0 PULSE(0 {vdd} 3741n 100p 100p 1.9n 4n)
 rclk CLKS CLK 50
 vclc CLCS 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
