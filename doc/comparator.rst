@@ -215,7 +215,10 @@ Budgets
    * - total (budget 200 fF)
      - 160
 
-The difference current integrates for 20 ns, so 192 nA gives 24 mV (budget at least 19 mV).
+The difference current integrates for 20 ns, so 192 nA gives 24 mV (budget at least 19 mV) in the
+cmp bench. In dalsine_core CAL carries more when a larger cell and branch are selected, about 200 fF
+with cell 0 and up to 457 fF with cell 7 at fast_hot (design review V2), so the budget holds per
+branch as 0.5% of the branch's step in 20 ns: 19 mV for cell 0 and 85 mV for cell 7 at 457 fF.
 
 The offset is the bench current at which the decision changes, less the replica current of the
 same sample. Its systematic part comes from the kick left over by the dummy match and from the
