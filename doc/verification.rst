@@ -182,63 +182,120 @@ corner.
      - Null code
      - Untrimmed step error (%)
    * - tt, 1.8 V, 27 C
-     - −0.98 to +0.37
+     - −1.02 to +0.31
      - +0.04
-     - 1.07 to 1.09
-     - 7.7 to 8.9
-     - 0.72
+     - 1.06 to 1.09
+     - 7.7 to 9.0
+     - 0.70
    * - slow_cold, ss, 1.62 V, 0 C
-     - −1.57 to +0.07
+     - −1.63 to +0.00
      - −0.19
-     - 1.00 to 1.05
-     - 8.0 to 9.5
-     - 0.78
+     - 0.99 to 1.04
+     - 8.0 to 9.6
+     - 0.79
    * - fast_hot, ff, 1.98 V, 85 C
-     - −0.53 to +0.41
+     - −0.54 to +0.37
      - +0.13
-     - 1.10 to 1.16
-     - 7.6 to 8.5
-     - 0.64
+     - 1.09 to 1.17
+     - 7.7 to 8.5
+     - 0.61
    * - ss, 1.98 V, 0 C
-     - −1.28 to +0.33
+     - −1.32 to +0.29
      - −0.18
      - 1.05 to 1.08
-     - 7.7 to 9.2
-     - 0.79
+     - 7.7 to 9.3
+     - 0.81
    * - ff, 1.62 V, 85 C
-     - −0.78 to +0.11
+     - −0.82 to +0.04
      - +0.13
-     - 1.08 to 1.10
-     - 7.9 to 8.7
-     - 0.63
+     - 1.07 to 1.10
+     - 8.0 to 8.7
+     - 0.59
    * - ss, 1.62 V, 85 C
-     - −1.39 to −0.07
+     - −1.42 to −0.13
      - −0.04
      - 1.05 to 1.07
-     - 8.1 to 9.3
-     - 0.71
+     - 8.2 to 9.4
+     - 0.68
    * - ff, 1.98 V, 0 C
-     - −0.89 to +0.40
+     - −0.97 to +0.32
      - +0.06
-     - 1.07 to 1.12
-     - 7.6 to 8.8
-     - 0.70
+     - 1.06 to 1.11
+     - 7.7 to 8.9
+     - 0.68
    * - ss, 1.62 V, 0 C, res and cap low
-     - −1.57 to +0.07
+     - −1.63 to +0.00
      - −0.19
-     - 1.00 to 1.05
-     - 8.0 to 9.5
-     - 0.78
+     - 0.99 to 1.04
+     - 8.0 to 9.6
+     - 0.79
    * - ff, 1.98 V, 85 C, res and cap high
-     - −0.53 to +0.41
+     - −0.54 to +0.37
      - +0.13
-     - 1.10 to 1.16
-     - 7.6 to 8.5
-     - 0.64
+     - 1.09 to 1.17
+     - 7.7 to 8.5
+     - 0.61
 
 The null code is where a cell would equal its branch on its mean trim step; the search lands within
 half a step of it, and code 7.5 is the centre of the range. With 20 mismatch samples at tt the cells
 stay within −1.71% to +1.48% of their branches (schematic array, ``signoff sim ... track --samples 20``).
+
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at the crossings that the specification's ranges allow
+(``make crossed``, signoff sim with tools/crossed.toml, no mismatch): ss at 1.98 V and 0 C, ff at
+1.62 V and 85 C, ss at 1.62 V and 85 C, ff at 1.98 V and 0 C, and the passives crossed (ss with
+res and cap low at 1.62 V and 0 C, ff with them high at 1.98 V and 85 C). The array is the drawn
+one's extraction. The track figures are in the table above.
+
+.. list-table:: Crossed corners, one run each
+   :header-rows: 1
+
+   * - Corner
+     - cmp offset_na
+     - step settle_ns
+     - crossing, worst area a boundary (mV·ns)
+     - crossing, rise less fall delay (ps)
+   * - ss, 1.98 V, 0 C
+     - 116
+     - 1.15
+     - 0.12
+     - −25
+   * - ff, 1.62 V, 85 C
+     - 59
+     - 1.34
+     - 0.26
+     - −23
+   * - ss, 1.62 V, 85 C
+     - 53
+     - 1.53
+     - 0.19
+     - −45
+   * - ff, 1.98 V, 0 C
+     - 34
+     - 1.22
+     - 0.15
+     - −4
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 3
+     - 1.67
+     - 0.09
+     - −57
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 97
+     - 1.23
+     - 0.17
+     - −2
+
+No block stopped working and no row was missed at a crossing: the comparator stays within its
+192 nA (no mismatch), the full-scale step settles within 3 ns, and every crossing area is within the
+plan's 0.5 mV·ns. The plan's 30 ps between rise and fall delays is missed at ss, 1.62 V, 85 C
+(45 ps) and with ss and the passives low (57 ps), as at slow_cold (design note "Transient at every
+segment boundary"). The crossing bench's residual, the part of a step's area that its fit leaves,
+reached 3.1 to 3.3 mV·ns for rising steps at ff, 1.62 V, 85 C and ss, 1.62 V, 85 C, against 0.5 to
+1.1 mV·ns elsewhere; that was not looked into further. No crossed case was added as a row of
+signoff/dalsine.toml, since none missed a row.
 
 Bench runs
 ----------

@@ -1,7 +1,7 @@
 dalsine
 =======
 
-dalsine is a self-calibrating sine-shaping current DAC on SKY130 for the IF path of the pulse modulator of a superconducting-qubit controller. An 8-bit triangular phase word at 250 MS/s selects one of 16 nonuniform current steps, Δk = (cos(kπ/16) − cos((k+1)π/16))/2 of the 4 mA differential full scale, and a 16-way divider of equal cascode units interpolates the selected step by the four LSBs. Each cell has a 4-bit trim source, which a successive-approximation search sets against a long-channel replica at start-up. It runs from 1.62 to 1.98 V over 0 to 85 C into a doubly terminated 50 ohm load.
+dalsine is a self-calibrating sine-shaping current DAC on SKY130 for the IF path of the pulse modulator of a superconducting-qubit controller. An 8-bit triangular phase word at 250 MS/s selects one of 16 nonuniform current steps, Δk = (cos(kπ/16) − cos((k+1)π/16))/2 of the 4 mA differential full scale, and a 16-way divider of equal cascode units interpolates the selected step by the four LSBs. Each cell has a 4-bit trim source, which a successive-approximation search sets at start-up against a replica built from the cells' own 2 µm long fingers. It runs from 1.62 to 1.98 V over 0 to 85 C into a doubly terminated 50 ohm load.
 
 ```
  IREF, FS[7:0] -> logic FS override -> bias -VBN,VBC-+-> array: 16 cells + trims -X[15:0]-> steer x16 -> OUT, OUTB
@@ -17,22 +17,44 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-Every figure below is from the schematic (transistors with estimated wire loads, the logic co-simulated where the bench has it). Only the array is drawn so far (Array layout reference), and no figure below is from an extracted layout. The error model is not built yet.
-
-The figures come from the whole `signoff run` in CI (`make check`). The comparator row holds 20 mismatch samples at each corner, and the worst sample is given.
+The figures below come from CI's whole `signoff run` on a clean clone (`make check`); later commits
+changed documents only. The array is drawn, and every bench that holds it simulates its
+extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
+wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
+20 mismatch samples at each corner, and the worst sample is given. The error model is not built
+yet.
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
-| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 52.1 dB | 49.0 dB | 52.0 dB | top |
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 54.4 dB | 51.4 dB | 56.0 dB | top |
 | READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
-| Power playing the tone | ≤ 18 mW at tt | 8.73 mW | 7.47 mW | 9.82 mW | top |
-| Full-scale step settled to 0.5% | ≤ 3 ns | 1.52 ns | 1.77 ns | 1.34 ns | step |
-| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.019 | | substep |
-| Comparator trip point from the replica, 20 samples | ≤ 192 nA | 122 nA | 97 nA | 134 nA | cmp |
+| Power playing the tone | ≤ 18 mW at tt | 9.00 mW | 7.55 mW | 10.51 mW | top |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.14 ns | 1.67 ns | 1.23 ns | step |
+| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
+| Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 78 nA | 97 nA | 147 nA | cmp |
+| Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.56% | 1.77% | 1.98% | shape |
+| Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
+| CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
 
-READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8 for the FS restore, plus the launching edge. The calibrated step errors, the model's SFDR over mismatch and its agreement with the transistors, the logic bench and reset test, and the flow are not built yet.
+The shape row's configuration runs its 20 samples at tt; the slow_cold and fast_hot figures come from
+`signoff sim signoff/dalsine_array.toml shape --samples 20` at those corners. The settled transfer
+(the mean of the last quarter of each sample) gives 61.5 dB at every corner, so the dynamic error
+still costs 5 to 10 dB; the aim of 55 dB at every corner is met at fast_hot only (design note
+"Transient at every segment boundary").
 
-The steering cells, divider and clock changed after that run (design note "Transient at every segment boundary"). Run alone at typical afterwards, the top bench gives 54.7 dB, and the other corners have not been run since.
+READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one
+that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8
+for the FS restore, plus the launching edge. RST_N must stay low for at least 0.5 µs after power-up
+and before every calibration, the start-up of the bias and the replica (Cells and bias reference,
+Start-up).
+
+Calibration over mismatch is replayed from block runs (`make calsweep`, 20 samples a corner, the
+drawn array's extraction): every step is within 1.5% of its design value in 20 of 20 runs at tt,
+slow_cold and fast_hot, the worst is 1.17% (slow_cold), and at least 4.5 trim steps of range are
+left in every run. Within 0.75% holds in 9 to 11 of 20 (Verification records, Calibration over
+mismatch). With every trim at code 8 each cell is within −1.6% to +0.4% of its replica branch at
+the three corners and the four crossed ones, and each branch's share within 0.2% of its design share
+(Verification records, Cells against the replica over the corners).
 
 ![tone at typical](doc/top_tt.png)
 
@@ -48,15 +70,15 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
-`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds, with KLayout's Python module (`$PYTHON_EXE` on this machine). `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
-`make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch).
+`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
 
 Sign-off
 --------
 
-The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this design today.
+The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit; `signoff run signoff/dalsine_array.toml` checks the drawn array (DRC, LVS, extraction, the shape row and the planted layout fault). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of signoff/dalsine.toml today.
 
-The locked limits are `signoff/dalsine.limits.toml`, an unchanged copy of the specification's limits, and `signoff/dalsine.toml` adds the benches and the blocks.
+The locked limits are `signoff/dalsine.limits.toml` and `signoff/dalsine_array.limits.toml`, unchanged copies of the specification's limits; `signoff/dalsine.toml` and `signoff/dalsine_array.toml` add the benches, the blocks and the planted faults. signoff/dalsine.toml also holds two rows of the project's own, reset_codes and search_in_range, which fail a top run whose trims are off code 8 during reset or whose search ended at an end of its range.
 
 Layout of the project
 ---------------------
@@ -74,17 +96,29 @@ Layout of the project
 Simulation cost
 ---------------
 
-The whole circuit (dalsine_core) holds 1171 transistors and MOS capacitors (`python3 tools/device_count.py`), and the logic is co-simulated as a Verilator library. CPU times are for one ngspice thread on this project's machine, from `signoff sim` runs at typical while the design was brought up (Verification records, Bench runs).
+The whole circuit (dalsine_core) holds 1153 transistors and MOS capacitors with the schematic array
+(`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
+capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
+own statistics (`rusage all`) from CI's `signoff run` on a clean clone, on this project's machine
+with 8 cores, where the three top runs, the three step runs, the substep run and the cmp samples ran
+at once; a run alone takes about half that CPU time (the top bench at tt took 20.2 minutes before
+the 0.5 µs reset was added, and substep 6.6 minutes).
 
-| Bench | Holds | Simulated | CPU at tt |
-|---|---|---|---|
-| top | dalsine_core, logic, output load | 4.7 us: reset, search, 272 tone samples | 20.2 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 4.1 min |
-| substep | dalsine_core with the decoded inputs from bench sources, output load | 10.26 us, one code every 40 ns | 13.6 min |
-| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | 11 s a sample |
-| calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | 14 to 18 s a sample |
-| crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | 3 min |
+| Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
+|---|---|---|---|---|---|
+| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 35,098 to 36,986 | 35.8 to 36.2 min | 75 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,282 to 8,984 | 9.6 to 10.4 min | 25 min |
+| substep | dalsine_core with the decoded inputs from bench sources, the load's DC equivalent | 5.15 us, one code every 20 ns | 20,008 | 14.8 min | 30 min |
+| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 27 s of wall time a sample | 2 min |
+| shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
+| track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
+| calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
+| crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
 
-The top bench holds the sample clock still through the search, which halved its run time (design note "Top bench over its time limit"). The top and step figures are from runs without KLU on a shared machine, where the top bench took 42 minutes before the retiming flip-flops became pulsed latches (Verification records, Segment crossing and retiming latches). CI ran `signoff run` in 16.6 minutes of wall time on 8 cores, with the three top runs in parallel.
+CI's `bash .ci/run` took 47.9 minutes of wall time and 183 minutes of CPU on 8 cores (some other
+simulations shared the machine). The plan's ledger is held for the top bench's time points, the cmp
+samples and the shape row. It is not held for the top bench's CPU time, which did not fall by a
+quarter although the circuit lost 19% of its devices, since the 0.5 µs reset added 9% of simulated
+time, nor for the substep bench (6.6 CPU minutes alone against 5).
 
-Python packages: numpy, scipy and matplotlib (installed from PyPI by CI), pytest for the tests.
+Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
