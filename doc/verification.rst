@@ -300,7 +300,7 @@ signoff/dalsine.toml, since none missed a row.
 Bench runs
 ----------
 
-The runs below were made with ``signoff sim`` while the design was brought up, one bench at one corner, all on the schematic. The README's results come from the whole ``signoff run`` of CI. One change fell between these runs: the logic now turns the replica off at the FS restore rather than at READY. The column "Logic" says which version a run used.
+The runs below were made with ``signoff sim`` while the first cells were brought up, one bench at one corner, all on the schematic, before the cells, the replica and the retiming latches were rebuilt; they are kept as the record of that circuit. The README's results, on the rebuilt circuit with the drawn array's extraction, come from the whole ``signoff run`` of CI. One change fell between these runs: the logic now turns the replica off at the FS restore rather than at READY. The column "Logic" says which version a run used.
 
 .. list-table::
    :header-rows: 1
@@ -447,3 +447,18 @@ The substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep -
 slow_cold``) gave error_lsb 0.129 at code 0 with 2 × 0.15 µm low-threshold divider units and 0.022
 at code 240 with the committed 2 × 0.5 µm units, against 0.019 before and the 0.5 limit. Each run
 took 14 minutes of CPU.
+
+Whole circuit after the rebuild
+-------------------------------
+
+CI's ``signoff run`` on a clean clone, with the drawn array's extraction and every other block as
+schematic, gave the figures of the README's results table. The top bench's final trim codes were 7 to
+9 at tt (cells 3 and 12 at 7, cells 2 and 13 at 9), 8 or 9 at slow_cold and 7 or 8 at fast_hot,
+with every trim at code 8 while RST_N was low and CAL_ERR low at every corner. The settled transfer
+gave 61.5 dB at every corner against 54.4, 51.4 and 56.0 dB for the whole record.
+
+Three top runs made before, with ``signoff sim ... top --corner CORNER --out ...`` at once on the
+same commit but with the sample clock running 50 cycles at the start, gave the same SFDR, codes and
+power, with 36,765 to 38,922 accepted time points; the ten-cycle start brought the points to 35,098
+to 36,986 in CI.
+
