@@ -88,10 +88,10 @@ Layout of the project
 | spice/ | one hand-written subcircuit a block, and dalsine_core.spice connecting them |
 | rtl/ | the logic in SystemVerilog, and the wrapper for ngspice's d_cosim |
 | benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit |
-| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles) and the stimulus generators |
+| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing), the replayed trim search, the calibration sweep and the stimulus generators |
 | tests/ | pytest tests, and their own inputs in tests/cases/ |
 | doc/ | block references, the design review, verification records, and a note for each design failure |
-| tools/ | the co-simulation build, the device count and the array layout script |
+| tools/ | the co-simulation build, the device count, the array layout script and its picture, the joining of the extracted fingers (with its extraction configuration), and the configuration of the crossed corners |
 
 Simulation cost
 ---------------
