@@ -99,24 +99,24 @@ Simulation cost
 The whole circuit (dalsine_core) holds 1153 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
 capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
-own statistics (`rusage all`) from CI's `signoff run` on a clean clone, on this project's machine
+own statistics (`rusage all`) from two CI runs of `signoff run` on clean clones, on this project's machine
 with 8 cores, where the three top runs, the three step runs, the substep run and the cmp samples ran
 at once; a run alone takes about half that CPU time (the top bench at tt took 20.2 minutes before
 the 0.5 µs reset was added, and substep 6.6 minutes).
 
 | Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
 |---|---|---|---|---|---|
-| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 35,098 to 36,986 | 35.8 to 36.2 min | 75 min |
+| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 35,098 to 36,986 | 31.6 to 36.2 min | 75 min |
 | step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,282 to 8,984 | 9.6 to 10.4 min | 25 min |
-| substep | dalsine_core with the decoded inputs from bench sources, the load's DC equivalent | 5.15 us, one code every 20 ns | 20,008 | 14.8 min | 30 min |
+| substep | dalsine_core with the decoded inputs from bench sources, the load's DC equivalent | 5.15 us, one code every 20 ns | 20,008 | 11.4 to 14.8 min | 30 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 27 s of wall time a sample | 2 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
 
-CI's `bash .ci/run` took 47.9 minutes of wall time and 183 minutes of CPU on 8 cores (some other
-simulations shared the machine). The plan's ledger is held for the top bench's time points, the cmp
+The two runs of `bash .ci/run` took 47.9 and 43.6 minutes of wall time and 183 and 165 minutes of
+CPU on 8 cores, the first with some other simulations sharing the machine. The plan's ledger is held for the top bench's time points, the cmp
 samples and the shape row. It is not held for the top bench's CPU time, which did not fall by a
 quarter although the circuit lost 19% of its devices, since the 0.5 µs reset added 9% of simulated
 time, nor for the substep bench (6.6 CPU minutes alone against 5).
