@@ -60,9 +60,7 @@ dr1: build
 	$(PYTHON) tools/dr1.py
 
 dr2:
-	mkdir -p build/dr2
-	cd benches && ngspice -b replica_repsel.sp > ../build/dr2/run.log 2>&1
-	grep -E '^branch' build/dr2/run.log
+	signoff sim $(CONFIG) repsel --corner $(CORNER)
 
 dr3: build
 	for corner in tt slow_cold fast_hot; do \

@@ -1,20 +1,18 @@
-dalsine substep: every code held at dc, interpolated sub-steps
+dalsine substep: every code held until settled, interpolated sub-steps
 
 .include $ROOT/spice/dalsine_core.spice
 .include $ROOT/benches/substep_codes.inc
 
-* supply, reference, clocks
+* supply, reference
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-vclk CLKS 0 PULSE(0 {vdd} 1n 100p 100p 9.9n 20n)
-rclk CLKS CLK 50
-rclc CLK_CAL 0 50
 
-* static logic levels: mission mode, trims at code 8, fs at 160
+* static levels: retiming latches held open, comparator idle, trims at code 8, fs at 160
+* with no clock the only events are the code steps, so the run is the dc transfer read code by code
 vhigh HIGH 0 {vdd}
 vlow LOW 0 0
 
-xdut VDD 0 OUTI OUTBI IREF CLK CLK_CAL CKD CKC CMP
+xdut VDD 0 OUTI OUTBI IREF HIGH LOW LOW CMP
 + A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
 + M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15
 + L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15
@@ -24,7 +22,7 @@ xdut VDD 0 OUTI OUTBI IREF CLK CLK_CAL CKD CKC CMP
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
-+ HIGH LOW HIGH LOW LOW LOW LOW LOW LOW LOW LOW dalsine_core
++ HIGH LOW HIGH LOW LOW LOW LOW LOW LOW LOW LOW dalsine_datapath
 ccmp CMP 0 5f
 
 * output currents into the load
@@ -43,31 +41,34 @@ rfarn OUTB VDD 50
 set num_threads=1
 * no co-simulation here, so the klu solver is safe
 option klu
+* gear, since the trapezoidal rule leaves the pad's 25 ps pole ringing point to point once the
+* step reaches its 2 ns limit, 14 ua peak to peak on the output current
+option method=gear
 save i(viout) i(vioutb)
-tran 1n 5.15u 0 2n
+tran 1n 2.57u 0 2n
 let last = time[length(time) - 1]
-if last < 5.15u
+if last < 2.57u
   echo "error: transient stopped at $&last s"
   quit 1
 end
 
-* each code read over the 4 ns before the next retiming edge, 15 ns after its own; a failed meas leaves its old value or zero, so each starts from 1 a and both fail
+* each code read 9.5 ns after its own step, 0.5 ns before the next; a failed meas leaves its old
+* value or zero, so each starts from 1 a and both fail
 let iout_code = vector(256)
 let ioutb_code = vector(256)
 let code = 0
 while code < 256
-  let from = 26n + code*20n
-  let to = 30n + code*20n
-  let iout_avg = 1
-  let ioutb_avg = 1
-  meas tran iout_avg avg i(viout) from=$&from to=$&to
-  meas tran ioutb_avg avg i(vioutb) from=$&from to=$&to
-  if iout_avg = 1 | ioutb_avg = 1 | iout_avg = 0 | ioutb_avg = 0
+  let at = 10.8n + code*10n
+  let iout_at = 1
+  let ioutb_at = 1
+  meas tran iout_at find i(viout) at=$&at
+  meas tran ioutb_at find i(vioutb) at=$&at
+  if iout_at = 1 | ioutb_at = 1 | iout_at = 0 | ioutb_at = 0
     echo "error: output current not measured at code $&code"
     quit 1
   end
-  let iout_code[code] = -iout_avg
-  let ioutb_code[code] = -ioutb_avg
+  let iout_code[code] = -iout_at
+  let ioutb_code[code] = -ioutb_at
   let code = code + 1
 end
 

@@ -1,7 +1,7 @@
 Verification records
 ====================
 
-This page records the runs that back the design-review items and the bench figures quoted in the README. Every figure here comes from the schematic: the blocks as transistors with junction areas and estimated wire loads, and the logic co-simulated through d_cosim where a bench carries it. Nothing is drawn yet, so no figure comes from an extracted layout.
+This page records the runs that back the design-review items and the bench figures quoted in the README. Each section says what its figures come from: the schematic, with the blocks as transistors with junction areas and estimated wire loads, or the drawn array's extraction with the other blocks as schematic. The logic is co-simulated through d_cosim where a bench carries it.
 
 Retiming against the logic's output delay (DR1)
 -----------------------------------------------
@@ -31,7 +31,22 @@ The top bench was not run at 1.5 ns, because a top run takes 17 to 21 minutes of
 Replica branch changes (DR2)
 ----------------------------
 
-``make dr2`` runs benches/replica_repsel.sp, which holds the bias block and the replica with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search. At typical every branch's current over each of its integration windows is within 0.7 nA of its DC value (goal 20 nA). The same deck at ss, 1.62 V, 0 C gives at most 6.7 nA (branch 1). The 20-sample run of every branch at three corners is part of the calibration sweep below.
+``make dr2`` runs benches/replica_repsel.sp (the repsel bench of signoff/dalsine.toml, which no row uses) at the corner given by ``CORNER``. It holds the bias block and the replica with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search. The figure is the largest difference between a branch's current over each of its integration windows and its DC value, against a goal of 20 nA.
+
+.. list-table:: make dr2, schematic, replica built like the cells
+   :header-rows: 1
+
+   * - Corner
+     - Worst window error (nA)
+     - Branch
+   * - tt
+     - 10.9
+     - 2
+   * - slow_cold
+     - 21.9
+     - 2
+
+At slow_cold branch 2 misses the goal by 1.9 nA and branch 3 meets it at 20.0 nA. The mirrors of 4000 µm² a side settle more slowly than the smaller ones this check first ran on (0.7 nA at tt and 6.7 nA at slow_cold). The goal was set from the 192 nA resolution of the smallest step; for branch 2, whose step is 186 µA at tt, the error is 0.012% of the current and about a fortieth of the comparator's 0.5% of that step. The goal stays unmet at slow_cold. The 20-sample run of every branch at three corners is part of the calibration sweep below.
 
 Late comparator enables (DR3)
 -----------------------------

@@ -4,8 +4,8 @@ import numpy as np
 
 from model import transfer
 
-# substep bench clock, PULSE(0 {vdd} 1n 100p 100p 9.9n 20n) through 50 ohm
-SUBSTEP_PERIOD = 20e-9
+# substep bench code period; the retiming latches are held open, so no clock runs
+SUBSTEP_PERIOD = 10e-9
 SUBSTEP_FIRST = 1.3e-9
 SUBSTEP_EDGE = 100e-12
 

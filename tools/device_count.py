@@ -3,12 +3,22 @@ import sys
 from pathlib import Path
 
 
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.split(";")[0].strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def subcircuits(folder):
     children = {}
     current = None
     for path in sorted(Path(folder).glob("*.spice")):
-        for line in path.read_text().splitlines():
-            text = line.split(";")[0].strip()
+        for text in logical_lines(path.read_text()):
             lower = text.lower()
             if lower.startswith(".subckt"):
                 current = text.split()[1].lower()

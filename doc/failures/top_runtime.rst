@@ -4,3 +4,28 @@ Top bench over its time limit
 The first top run at typical did not finish within its 45 minutes. A 300 ns piece of it showed 4074 accepted time points (13.6 a nanosecond) at about 32 ms each, which puts the whole 4.7 us run near 35 minutes of transient alone. With the sample clock held still the same piece needed 1641 points and 35 s instead of 129 s, so the 250 MHz clock, with the 48 retiming flip-flops it toggles, is most of the cost. The output line and the time-step limit were not: an ideal wire in place of the line saved 3%, and a 1 ns step limit 5%.
 
 The top bench now stops the sample clock after 50 cycles and restarts it at 3301 ns, 170 ns before READY, so the CALMODE and READY synchronisers in the CLK domain still run on a live clock. With ideal supplies the clock has no path into CAL, so the search sees nothing different. The benches that carry the logic then used the KLU solver, which took a further 10% off, until KLU was found to corrupt the outputs of the co-simulation bridges once the time step grows; they now use the default solver. The top run at typical then took 21 minutes (signoff sim top, tt).
+
+A quarter less CPU time
+-----------------------
+
+The top run was to lose a quarter of its CPU time with the rebuilt circuit. Run side by side on
+this machine at tt (``signoff sim signoff/dalsine.toml top --corner tt``, four simulations sharing
+eight cores), the circuit as first landed (schematic array, KLU, 4.7 µs) took 26.3 minutes and
+45,817 time points, and the rebuilt one (extracted array, no KLU, 5.14 µs) 27.4 minutes and 36,857
+points. The points fell by a fifth, but each cost 44.6 ms against 34.4 ms, so the CPU time did not
+fall.
+
+- Device evaluation is 68% of the time (matrix load 1,110 s of 1,632 s), at 4.9 Newton
+  iterations an accepted point and 19% of points rejected. The circuit lost 19% of its devices, but
+  the default solver in place of KLU and the extraction's 1,714 wiring capacitors made each
+  iteration dearer.
+- Two thirds of the points (24,500) fall in the last 1.4 µs, where the sample clock runs: about 73
+  a sample, after the clock's two edges, the retiming pulse and the switches moving. The search's
+  2.9 µs holds 9,400 and the reset 1,900.
+- On the step bench at tt (490 ns with the sample clock running, 8,624 points in 304 s), raising
+  the Newton limit per point to 30 changed nothing, since the rejections come from the truncation
+  error, Gear integration took 15% longer, and an absolute current tolerance of 0.1 nA saved 3%.
+
+The cost of the top run lies in the sample clock's activity over the tone, which the row needs, and
+in the device evaluations of every switch cell at each of those points. The ledger's quarter is
+not held.
