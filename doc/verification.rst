@@ -8,7 +8,7 @@ Retiming against the logic's output delay (DR1)
 
 ``make dr1`` runs the step bench at typical twice, with the co-simulation's output delay at 0 and at 1.5 ns (``signoff sim signoff/dalsine.toml step --corner tt --at logic_delay=...``), and compares the 50% crossings of three switch gates (cell 7 to OUT and to OUTB, divider unit 0 to OUT) at the up and the down step. The goal is a shift of at most 10 ps.
 
-.. list-table:: make dr1, schematic, tt
+.. list-table:: make dr1, pulsed retiming latches, extracted array, tt
    :header-rows: 1
 
    * - Output delay
@@ -16,17 +16,17 @@ Retiming against the logic's output delay (DR1)
      - Up step (ns)
      - Down step (ns)
    * - 0
-     - 1.530
-     - 1.484
-     - 1.530
+     - 1.144
+     - 1.069
+     - 1.144
    * - 1.5 ns
-     - 1.531
-     - 1.485
-     - 1.531
+     - 1.144
+     - 1.070
+     - 1.144
 
-The worst shift of a switch-gate crossing between the two runs was 2.1 ps, against the goal of 10 ps. These runs were made before CALEN moved to the FS restore, which changed the step bench's settling at typical by 0.01 ns.
+The worst shift of a switch-gate crossing between the two runs was 1.2 ps, against the goal of 10 ps. The step bench holds the drawn array's extraction and every other block as schematic.
 
-The top bench was not run at 1.5 ns, because a top run takes 17 to 21 minutes of CPU. The step bench moves every switch of the array at both steps, so it exercises the same retiming path.
+The top bench was not run at 1.5 ns, because a top run takes about 27 minutes of CPU. The step bench moves every switch of the array at both steps, so it exercises the same retiming path.
 
 Replica branch changes (DR2)
 ----------------------------
@@ -367,6 +367,35 @@ The runs below were made with ``signoff sim`` while the first cells were brought
      - none in the bench
 
 The substep bench drives the decoded inputs from bench sources and has no logic. The cmp runs with 20 mismatch samples at each corner are listed in the comparator reference.
+
+Interpolated sub-steps
+----------------------
+
+The substep testbench holds dalsine_datapath (the core without its clock block) with the retiming
+latches held open, so no clock runs, and steps the decoded inputs through the 256 codes from bench
+sources, one every 10 ns, into the load's DC equivalent. Each code is read 9.5 ns after its step.
+It uses Gear integration, since the trapezoidal rule left the output current ringing point to point
+(design note "Substep bench over its CPU budget").
+
+.. list-table:: ``signoff sim signoff/dalsine.toml substep --corner CORNER``, extracted array
+   :header-rows: 1
+
+   * - Corner
+     - error_lsb (sub-steps)
+     - Worst code
+   * - tt
+     - 0.030
+     - 240
+   * - slow_cold
+     - 0.028
+     - 240
+   * - fast_hot
+     - 0.032
+     - 240
+
+The row, at most 0.5 sub-steps at slow_cold, is met with the planted divider fault's 1.04 sub-steps
+well above it (the fault applied by hand to a copy and run at slow_cold). Each run took about
+3 minutes of wall time alone, 2.9 minutes of it ngspice's (6,311 time points at slow_cold).
 
 Segment crossing and retiming latches
 -------------------------------------

@@ -25,6 +25,10 @@ fall.
 - On the step bench at tt (490 ns with the sample clock running, 8,624 points in 304 s), raising
   the Newton limit per point to 30 changed nothing, since the rejections come from the truncation
   error, Gear integration took 15% longer, and an absolute current tolerance of 0.1 nA saved 3%.
+  A truncation-error tolerance of 14 or 25 instead of 7 saved 14% or 21%, but moved the far-end
+  differential output by up to 11 or 19 mV on the edges (0.24 or 0.52 mV rms over the run, on a
+  232 mV step), which is more than the tone's spurs can bear, so neither was taken. These runs
+  used plain ngspice on the deck that signoff writes, all in the same way.
 
 The cost of the top run lies in the sample clock's activity over the tone, which the row needs, and
 in the device evaluations of every switch cell at each of those points. The ledger's quarter is
