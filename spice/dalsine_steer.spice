@@ -22,10 +22,10 @@ xmq2 mQ mS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42
 xmk1 mS mQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak1
 xmk2 mS mQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak2
 
-xbw1 B CKR bS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as aw1
-xbw2 B CKRB bS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as aw2
+xbw1 B CKR bS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x aw1 for the 2x inverter on bs, so b is written with a and m
+xbw2 B CKRB bS VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*1.68+0.58} ps={2*1.68+0.58} ; 2x aw2, as bw1
 xbq1 bQ bS VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad={1.68*0.29} as={1.68*0.29} pd={2*1.68+0.58} ps={2*1.68+0.58} ; 2x aq1, since the nor2 driver is twice the load of an inverter
-xbq2 bQ bS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x aq2
+xbq2 bQ bS VDD VDD sky130_fd_pr__pfet_01v8 w=0.68 l=0.15 ad={0.68*0.29} as={0.68*0.29} pd={2*0.68+0.58} ps={2*0.68+0.58} ; under 2x aq2 so goutb falls with gout and gmid (at 0.84 it fell 80 ps early at slow_cold)
 xbk1 bS bQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak1
 xbk2 bS bQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak2
 
@@ -36,7 +36,7 @@ xdmp GMID mQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp*wmid/wsw} l=0.15 ad={wdp*wmi
 xdmn GMID mQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn*wmid/wsw} l=0.15 ad={wdn*wmid/wsw*0.29} as={wdn*wmid/wsw*0.29} pd={2*wdn*wmid/wsw+0.58} ps={2*wdn*wmid/wsw+0.58} ; as dmp
 xdbp GOUTB bQ DP VDD sky130_fd_pr__pfet_01v8 w={2*wdp} l=0.15 ad={2*wdp*0.29} as={2*wdp*0.29} pd={4*wdp+0.58} ps={4*wdp+0.58} ; nor2 with calsel, series pair at twice the width
 xdbc DP CALSEL VDD VDD sky130_fd_pr__pfet_01v8 w={2*wdp} l=0.15 ad={2*wdp*0.29} as={2*wdp*0.29} pd={4*wdp+0.58} ps={4*wdp+0.58} ; as dbp
-xdbn GOUTB bQ VSS VSS sky130_fd_pr__nfet_01v8 w={1.3*wdn} l=0.15 ad={1.3*wdn*0.29} as={1.3*wdn*0.29} pd={2.6*wdn+0.58} ps={2.6*wdn+0.58} ; 1.3 don, evens the rising and falling delays
+xdbn GOUTB bQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; as don, so the three switches turn off together
 xdbd GOUTB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, static
 
 * switches; gates at vdd when on, so x sits near vdd - 0.85 v whichever switch carries the cell
