@@ -312,6 +312,11 @@ reached 3.1 to 3.3 mV·ns for rising steps at ff, 1.62 V, 85 C and ss, 1.62 V, 8
 1.1 mV·ns elsewhere; that was not looked into further. No crossed case was added as a row of
 signoff/dalsine.toml, since none missed a row.
 
+These figures were taken before the OUTB select's latch and gate driver changed. After the change
+the rise and fall delays are within 12 ps of each other at every crossed corner and every crossing
+area is within 0.25 mV·ns a boundary (design note "Transient at every segment boundary", section
+"Rising and falling delays").
+
 Bench runs
 ----------
 

@@ -118,3 +118,209 @@ On the top testbench at tt (``signoff sim signoff/dalsine.toml top --corner tt``
 area per boundary crossed fell from +0.99 and −0.64 to +0.15 and −0.24 mV·ns, and sfdr_db went from
 52.1 to 54.7 dB, with the settled transfer at 61.5 dB (61.5 before). The 55 dB goal is
 missed by 0.3 dB at tt, and slow_cold and fast_hot have not been run on the top testbench since.
+
+Rising and falling delays
+-------------------------
+
+After the fix, falling steps reached the outputs 57 ps after rising ones at slow_cold with the
+drawn array's extraction (``signoff sim signoff/dalsine.toml crossing --corner slow_cold``, delays
+of 1.153 and 1.210 ns), against the plan's 30 ps. The same deck was run with ngspice directly with
+a zero-volt source in series with every switch drain of the steering cells and the divider units,
+which separates the paths' currents and leaves the bench's figures as they were (−56.9 ps). On the
+sum of those drain currents the skew was also −57 ps, so the load and the line add nothing to it.
+The whole-cell switches alone gave −49 ps and the divider units alone −98 ps.
+
+Cause
+~~~~~
+
+The gate drivers cross high, so during a transfer both switches of a cell are on and share its
+current until the gate that turns off has fallen. The current therefore moves between the rising
+edge of one gate and the falling edge of the other. Every transfer of a rising step turns OUT or
+MID on and MID or OUTB off, and every transfer of a falling step turns OUTB or MID on and OUT or MID
+off. At slow_cold the OUTB gate rose 70 ps after the other two and fell 75 ps before them, and both
+put the falling steps behind the rising ones:
+
+.. list-table:: Switch-gate edges at slow_cold, extracted array, mean of every gate that switches in the 24 steps (ps after the falling edge of CLK, at VDD/2)
+   :header-rows: 1
+
+   * - Gate
+     - Rising, before
+     - Falling, before
+     - Rising, after
+     - Falling, after
+   * - GOUT
+     - 694
+     - 1127
+     - 712
+     - 1136
+   * - GMID
+     - 696
+     - 1118
+     - 710
+     - 1130
+   * - GOUTB
+     - 764
+     - 1049
+     - 688
+     - 1126
+
+GOUTB rose late because the node bS carries an inverter twice the size of those behind A and M
+through the same pass gate, so the B latch was written 60 ps after the other two (bS at 555 ps,
+aS at 494 ps). It fell early because its pull-down was 1.3 times GOUT's and the pull-up of bQ was
+twice that of aQ. The latches themselves are not slower when written high: aS rises at 494 ps and
+falls at 550 ps. What is slow is the inverter's rising output (aQ at 874 ps against 588 ps
+falling), which turns a switch off and is weak by design.
+
+A divider unit moves to OUT sooner than it moves to OUTB, because GB is driven from the latch node
+a stage ahead of GO: GB falls at 610 ps and GO rises at 683 ps when a unit moves to OUT, while GB
+rises at 689 ps and GO falls at 972 ps when it moves to OUTB. The units carry the smaller part of
+each step, and the sign of their part does not follow the step's direction.
+
+At ss, 1.62 V, 85 C the probed deck gave −44.6 ps by the same mechanism. GOUTB rose at 586 ps
+against 547 and 550 ps for GMID and GOUT, and fell at 902 ps against 962 and 969 ps. With ss and the
+passives low the crossing figures equal those of slow_cold to every digit, because no device in the
+crossing testbench takes the resistor or capacitor corner.
+
+Fix
+~~~
+
+In dalsine_steer, the pass gate of the B latch is twice as wide (0.84 and 1.68 µm), so bS is
+written with aS and mS. The pull-up of bQ is 0.68 µm and the pull-down of GOUTB is the same as
+GOUT's (wdn), so GOUTB falls with the other two gates. The three gates now rise within 24 ps of
+each other and fall within 10 ps (table above). The wider pass gates delay CKR by 10 ps at
+slow_cold (516 against 506 ps). No device on MID changed, so MID stays at about 344 fF. After the
+change the whole-cell switches alone gave +12 ps and the divider units alone −66 ps.
+
+Trials on the probed deck at slow_cold, with the bench's figures from the far ends:
+
+.. list-table:: Probed crossing deck, slow_cold, extracted array
+   :header-rows: 1
+
+   * - Change from the circuit before
+     - delay_skew_ps
+     - area_rise_mvns
+     - area_fall_mvns
+   * - none
+     - −56.9
+     - +0.10
+     - +0.07
+   * - B pass gate 2×, GOUTB pull-down wdn
+     - −39.0
+     - +0.14
+     - −0.05
+   * - the same, divider GB pull-down 0.5 µm long
+     - −39.5
+     - +0.17
+     - −0.10
+   * - B pass gate 2×, GOUTB pull-down wdn, bQ pull-up 0.42 µm, divider GB pull-up 0.84 µm and pull-down 1.5 µm long
+     - +126.3
+     - +0.36
+     - −0.25
+   * - the same with bQ pull-up 0.55 µm and GB pull-down 1 µm long
+     - +69.9
+     - +0.42
+     - −0.16
+   * - the same with bQ pull-up 0.68 µm
+     - +14.7
+     - +0.30
+     - −0.15
+   * - B pass gate 2×, GOUTB pull-down wdn, bQ pull-up 0.68 µm (committed)
+     - −2.3
+     - +0.20
+     - −0.05
+
+The slower GB pull-down, meant to hold a unit on OUTB until GO is up, moved every trial towards
+later rising steps and raised the rising area, so the divider unit was left as it was.
+
+Results
+~~~~~~~
+
+The first three rows are ``signoff sim signoff/dalsine.toml crossing --corner NAME`` and the
+others ``signoff sim tools/crossed.toml crossing --corner NAME``, one run each. The figures before
+the change at tt, slow_cold and fast_hot come from the same command on the previous commit, and at the crossed
+corners from the crossed-corner records in the verification records.
+
+.. list-table:: Crossing testbench after the change, drawn array's extraction, other blocks schematic
+   :header-rows: 1
+
+   * - Corner
+     - area_rise_mvns
+     - area_fall_mvns
+     - delay_rise_ns
+     - delay_fall_ns
+     - delay_skew_ps
+     - delay_skew_ps before
+   * - tt
+     - +0.18
+     - −0.09
+     - 0.735
+     - 0.728
+     - +6.4
+     - −20.0
+   * - slow_cold
+     - +0.20
+     - −0.05
+     - 1.196
+     - 1.198
+     - −2.2
+     - −57.0
+   * - fast_hot
+     - +0.21
+     - −0.18
+     - 0.619
+     - 0.607
+     - +11.8
+     - −1.5
+   * - ss, 1.98 V, 0 C
+     - +0.18
+     - −0.08
+     - 0.736
+     - 0.730
+     - +5.3
+     - −25
+   * - ff, 1.62 V, 85 C
+     - −0.20
+     - 0.00
+     - 0.733
+     - 0.734
+     - −1.4
+     - −23
+   * - ss, 1.62 V, 85 C
+     - −0.12
+     - +0.11
+     - 1.010
+     - 1.018
+     - −8.3
+     - −45
+   * - ff, 1.98 V, 0 C
+     - +0.17
+     - −0.16
+     - 0.595
+     - 0.588
+     - +7.7
+     - −4
+   * - ss, 1.62 V, 0 C, res and cap low
+     - +0.20
+     - −0.05
+     - 1.196
+     - 1.198
+     - −2.2
+     - −57
+   * - ff, 1.98 V, 85 C, res and cap high
+     - +0.21
+     - −0.18
+     - 0.619
+     - 0.607
+     - +11.8
+     - −2
+
+The rise and fall delays are within 12 ps of each other at every corner and every area is within
+0.25 mV·ns a boundary. At fast_hot and at ff, 1.98 V, 0 C the rising steps now lag by 12 and
+8 ps, where they were within 4 ps before. At slow_cold the mean of the two delays grew by 16 ps.
+
+The substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep --corner
+slow_cold``) gave error_lsb 0.028 at code 240 (0.028 before), and the step testbench at slow_cold
+(``signoff sim signoff/dalsine.toml step --corner slow_cold``) gave settle_ns 1.69 (1.67 before),
+against limits of 0.5 sub-steps and 3 ns. Both hold the drawn array's extraction. The top
+testbench has not been run since the change, and the divider units' own difference between their
+two directions is still there.
