@@ -188,9 +188,9 @@ In dalsine_steer, the pass gate of the B latch is twice as wide (0.84 and 1.68 �
 written with aS and mS. The pull-up of bQ is 0.68 µm and the pull-down of GOUTB is the same as
 GOUT's (wdn), so GOUTB falls with the other two gates. The three gates now rise within 24 ps of
 each other and fall within 10 ps (table above). The wider pass gates delay CKR by 10 ps at
-slow_cold (516 against 506 ps). No device on MID changed, so MID stays at about 344 fF. A steering cell with
-cell 7's sizes, run alone at fast_hot with ngspice directly, kept bS within 3 mV of its rail in both
-states while its latch was closed for 3.4 µs and B was driven the other way. After the
+slow_cold (516 against 506 ps). No device on MID changed, so MID stays at about 344 fF. A steering
+cell with cell 7's sizes, run alone at fast_hot with ngspice directly, kept bS within 3 mV of its
+rail in both states while its latch was closed for 3.4 µs and B was driven the other way. After the
 change the whole-cell switches alone gave +12 ps and the divider units alone −66 ps.
 
 Trials on the probed deck at slow_cold, with the bench's figures from the far ends:
