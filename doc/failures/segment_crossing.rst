@@ -78,7 +78,7 @@ Fix
 - The OUTB select B = NOR(A, M) is formed ahead of the retiming latches and latched with A and M, so
   all three gates are two stages from their latches. The latch output inverters have a low
   threshold (NMOS twice the PMOS), so the switch that turns on leads the one that turns off even
-  at slow_cold, where a latch written high is slower than one written low.
+  at slow_cold, where the inverters' rising outputs are slow.
 
 .. list-table:: ``signoff sim signoff/dalsine.toml crossing``, schematic, after the fix
    :header-rows: 1
