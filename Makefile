@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
 
 all: build
 
@@ -54,6 +54,12 @@ play top: build
 
 step substep cmp: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# comparator on the core's cal load, cells and branches 0, 1 and 7
+cmp_core:
+	for branch in 0 1 7; do \
+		signoff sim $(CONFIG) cmp_core --corner $(CORNER) --at branch=$$branch || exit 1; \
+	done
 
 # design-review runs, recorded in doc/verification.rst
 dr1: build

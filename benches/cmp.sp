@@ -61,7 +61,7 @@ xq2n QB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 xrep VDD 0 VBN VBC VPRE VDD VDD 0 0 0 0 0 0 0 CAL dalsine_replica
 
 * comparator, cmp into a logic input and its wire
-xcmp VDD 0 CAL VPRE CKC PRE STB VDD CMP dalsine_comparator
+xcmp VDD 0 CAL VPRE CKC PRE STB VDD 0 0 0 0 0 0 0 CMP dalsine_comparator
 ccmp CMP 0 10f
 
 * cal switches of the other 15 cells, off, their x nodes at the vpre level

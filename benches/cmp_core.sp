@@ -129,7 +129,7 @@ fbench7 X7 0 vbench {branch==7 ? 1 : 0}
 * replica and comparator, cmp into a logic input and its wire
 xrep VDD 0 VBN VBC VPRE VDD REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CALR dalsine_replica
 vrep CALR CAL 0
-xcmp VDD 0 CAL VPRE CKC PRE STB VDD CMP dalsine_comparator
+xcmp VDD 0 CAL VPRE CKC PRE STB VDD REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CMP dalsine_comparator
 ccmp CMP 0 10f
 cwire CAL 0 40f
 

@@ -176,6 +176,9 @@ precharge in the middle of an integration.
    * - CALEN
      - input
      - low disables precharge and strobe and clears CMP
+   * - REPSEL1 to REPSEL7
+     - input
+     - the replica's branch selects, which add the branch's capacitor to the dummy
    * - CMP
      - output
      - 1 when CAL ended below the dummy, that is the cell current is the larger
@@ -191,10 +194,55 @@ slow_cold, where the input pair has little overdrive, so it is valid 5 ns before
 When the tail turns on, the input pair draws 15 to 30 fC from CAL and from the dummy as its
 channels form. The dummy is therefore loaded like CAL: an nfet with the drain area and overlap of
 the sixteen cell switches (W = 4 µm each), a pfet with those of the replica's eight steering
-switches, and a MIM capacitor of 5.9 × 5.9 µm for the wire. The MIM capacitor was trimmed so that
-the offsets at tt and fast_hot, which move in opposite directions with it, are about equal. The
-offset depends on that match, so a change of the CAL switches or of the replica's steering
-switches needs the dummy changed with it.
+switches, and a MIM capacitor of 4.7 × 4.7 µm for the wire and branch 0's mirror. The MIM capacitor
+was trimmed in the cmp testbench so that the offsets at tt and fast_hot, which move in opposite
+directions with it, are about equal. The offset depends on that match, so a change of the CAL
+switches or of the replica's steering switches needs the dummy changed with it.
+
+A larger cell and branch load CAL more, mostly through the selected mirror's output node, which
+follows CAL through the steering switch. Each of REPSEL1 to REPSEL7 therefore adds a MIM capacitor to
+the dummy. The capacitor's bottom plate is switched to VSS by an nfet of 1 µm for each 50 fF, so an
+unselected capacitor adds only its switch's junction (about 25 fF for all seven, taken off the fixed
+MIM capacitor). A narrower switch hides part of its capacitor from the kick, which lasts about
+100 ps. The added load does not track the corners as CAL does. CAL grows from slow_cold to
+fast_hot, while the MIM capacitors do not, so the capacitors were trimmed on the core's CAL load
+to balance the trip errors at slow_cold and fast_hot.
+
+.. list-table:: Dummy capacitors switched by REPSEL
+   :header-rows: 1
+
+   * - Branch
+     - MIM side (µm)
+     - Capacitance (fF, nominal)
+     - Switch W (µm)
+   * - 1
+     - 6.29
+     - 83
+     - 1.7
+   * - 2
+     - 8.07
+     - 135
+     - 2.7
+   * - 3
+     - 9.31
+     - 179
+     - 3.6
+   * - 4
+     - 10.12
+     - 211
+     - 4.2
+   * - 5
+     - 10.78
+     - 239
+     - 4.8
+   * - 6
+     - 11.23
+     - 259
+     - 5.2
+   * - 7
+     - 11.40
+     - 267
+     - 5.3
 
 Budgets
 -------
@@ -216,9 +264,44 @@ Budgets
      - 160
 
 The difference current integrates for 20 ns, so 192 nA gives 24 mV (budget at least 19 mV) in the
-cmp bench. In dalsine_core CAL carries more when a larger cell and branch are selected, about 200 fF
-with cell 0 and up to 457 fF with cell 7 at fast_hot (design review V2), so the budget holds per
-branch as 0.5% of the branch's step in 20 ns: 19 mV for cell 0 and 85 mV for cell 7 at 457 fF.
+cmp bench. In dalsine_core CAL carries more when a larger cell and branch are selected (design review V2),
+so the budget holds per branch as 0.5% of the branch's step in 20 ns: 19 mV for cell 0 and 85 mV
+for cell 7 at 457 fF.
+
+.. list-table:: CAL capacitance in the cmp_core testbench, small signal at 1 MHz with precharge and strobe off (fF)
+   :header-rows: 1
+
+   * - Cell and branch
+     - tt
+     - slow_cold
+     - fast_hot
+   * - cmp testbench, branch 0
+     - 184
+     - 170
+     - 193
+   * - 0
+     - 197
+     - 194
+     - 204
+   * - 1
+     - 275
+     - 255
+     - 303
+   * - 7
+     - 427
+     - 344
+     - 484
+   * - 0, no branch selected
+     - 149
+     - not run
+     - not run
+   * - 7, no branch selected
+     - 179
+     - not run
+     - not run
+
+With no branch selected, cell 7 adds only 30 fF more than cell 0 at tt, so the selected mirror's
+output makes up most of the load, 48 fF for branch 0 and 248 fF for branch 7.
 
 The offset is the bench current at which the decision changes, less the replica current of the
 same sample. Its systematic part comes from the kick left over by the dummy match and from the
@@ -259,6 +342,39 @@ The trip point lies below the replica current at every corner in most samples. A
 takes about 11 s of CPU under signoff sim at each corner, and 16 s in a standalone run, which also
 reads the model library.
 
+Core load (design review V1). The cmp_core testbench (benches/cmp_core.sp) puts the comparator on
+the CAL load of dalsine_core: the drawn array with every cell at code 8, all sixteen steering cells
+with cell k's CAL switch on and every other cell on OUTB, the whole replica with branch k selected,
+and 40 fF of wire. The bench parameter branch selects k (``--at branch=7``). The bench current is
+added at cell k's X node, so the cell's cascode drain and its switches stay on CAL as in the core.
+The run takes the replica and cell currents with CAL held at VPRE, then searches the trip point
+with ten comparisons over ±4 µA (7.8 nA resolution) and fails if it ends within 0.1 µA of either
+end. It prints replica_ua, cell_ua, trip_error_na (the cell current at the trip point less the
+replica current, signed) and offset_na (its magnitude). A run takes about 3 minutes of CPU.
+
+.. list-table:: trip_error_na, cmp_core, extracted array, no mismatch
+   :header-rows: 1
+
+   * - Cell and branch
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 0
+     - 35
+     - 4
+     - 145
+   * - 1
+     - −82
+     - −82
+     - 74
+   * - 7
+     - −98
+     - −184
+     - 301
+
+Without the REPSEL capacitors cell 7 was 1301, 590 and 2309 nA off at the three corners
+(Comparator trip error on the CAL load of the selected cell).
+
 Late enables (design review DR3). With launch_delay = 1 ns, PRE rises 1.2 ns after the rising
 edge of CKC, inside the high phase that follows the integration's first falling edge. The captured
 PRE stays 0, and the precharge gate stays below 1 mV from 0.5 ns after that falling edge to the
@@ -279,6 +395,12 @@ of the eight has a sigma of 0.11 to 0.33% of its value, 0.3% or less except bran
 
 Open problems
 -------------
+
+The REPSEL capacitors were trimmed on cells 1 and 7, and branches 2 to 6 were set between them
+without a run of their own. Their trip errors on the core's load are not measured, and neither is
+the spread over mismatch on that load. The largest measured error is 301 nA, cell 7 at fast_hot,
+where CAL grows more than the MIM capacitors do. A saturated cascode in the replica's steering
+switch would take most of the branch-dependent load off CAL and is not made.
 
 The dummy is matched to the CAL load of the cmp testbench, 16 cell CAL switches of 4 µm. In
 dalsine_core the cell CAL switches are sized at 50 µA/µm, 1.0 to 7.8 µm wide and 81 µm in all, so

@@ -145,12 +145,12 @@ The unit-based cells, trims and replica, the pulsed retiming latches and the seg
    * - V1
      - The comparator's fixed trip-point error grows with the load that the selected cell and branch put on CAL, and the cmp bench measures only branch 0 with 4 µm switches. In dalsine_core, with cell k at code 8 against branch k, the trip point lies 27 nA (tt) and 61 nA (fast_hot) from balance for cell 0, but 1.25 µA (tt), 0.60 µA (slow_cold) and 2.01 µA (fast_hot) for cell 7 and 1.55 µA for cell 4 at fast_hot. The dummy is matched to about 160 fF, while CAL carries about 410 fF with cell 7, so the latch kicks CAL and the dummy differently. Cells 4 to 11 end about 0.5% high at fast_hot, nearly in proportion to their steps, which acts mostly as a gain error.
      - medium
-     - Not made yet. The replica's steering switch becomes a saturated cascode, gate on a bias instead of VSS, so that the mirror output node no longer sits on CAL, and the dummy's load follows the selected branch. Until then the comparator row is measured, as defined, on the smallest branch, and the model is to take an offset for every branch from a run on the core's CAL load.
-     - Open. The model's block runs (a later part) and a cmp run for branches 0, 1 and 7 on the core's CAL load.
+     - The dummy's load follows the selected branch. REPSEL1 to REPSEL7 each switch a MIM capacitor of 83 to 267 fF onto the dummy at its bottom plate, trimmed on the core's CAL load to balance slow_cold against fast_hot, and the fixed dummy capacitor was reduced by the switches' junctions, so branch 0 is unchanged. The replica's steering switch is not made a cascode. The comparator row is still measured, as defined, on the smallest branch.
+     - cmp_core testbench (``signoff sim signoff/dalsine.toml cmp_core --at branch=B``) for cells and branches 0, 1 and 7 at tt, slow_cold and fast_hot, extracted array, no mismatch: trip errors of −184 to 301 nA, from 1.3 µA (tt), 0.59 µA (slow_cold) and 2.3 µA (fast_hot) for cell 7 before. The comparator row with 20 samples at each corner. Branches 2 to 6 and mismatch on the core's load are not run (Comparator reference, Open problems).
    * - V2
      - The CAL capacitance budget (200 fF, at least 19 mV at 192 nA in 20 ns) holds in the cmp bench (160 fF) but not in the core for the larger cells: 194 to 200 fF with cell 0, 266 to 290 fF with cell 1 and 320 to 457 fF with cell 7 over the corners, since the replica's steering switch is in triode at tt and the cell's cascode at slow_cold. 192 nA is 0.5% of cell 0's step only; 0.5% of cell 7's step is 1.95 µA.
      - low
-     - The budget is restated per branch as 0.5% of the branch's step in 20 ns, which every branch meets with margin; the cascode of V1 also removes most of the load.
+     - The budget is restated per branch as 0.5% of the branch's step in 20 ns, which every branch meets with margin. The load itself is unchanged by V1, whose dummy capacitors follow it instead.
      - Comparator reference, Budgets.
 
 The reader found no fault in the DC tracking of cells and replica over tt, ss and ff at the supply and temperature extremes and at fs and sf, in the calibration level against the mission level of a cell (within 0.06% across the cells), in the search's sequence and timing, in the start-up budgets, or in the power. The timing of the pulsed latches at the corners, the start-up transient and the extracted array were not part of that review.

@@ -1,4 +1,4 @@
-.subckt dalsine_comparator VDD VSS CAL VPRE CKC PRE STB CALEN CMP
+.subckt dalsine_comparator VDD VSS CAL VPRE CKC PRE STB CALEN REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CMP
 
 * local clock, minimum size for a few gate loads
 xc1p CN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,8 +47,28 @@ xdp DUM PL VPRE VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xdl1 DUM VSS DUM VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * the replica's eight steering drains, two fingers each
 xdl2 DUM VDD DUM VDD sky130_fd_pr__pfet_01v8 w=50 l=0.25 ad=7.3 as=7.3 pd=52.5 ps=52.5
-* wire, and the selected mirror seen through its switch; trimmed so that the offsets at tt and ff are about equal
-xdl3 DUM VSS sky130_fd_pr__cap_mim_m3_1 w=5.9 l=5.9
+* wire and branch 0's mirror seen through its switch, less the junctions of the switched capacitors below;
+* trimmed in the cmp testbench so that the offsets at tt and ff are about equal
+xdl3 DUM VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
+
+* branches 1 to 7 load cal more, mostly with the selected mirror's output seen through its steering switch,
+* so repsel adds a mim capacitor to the dummy; sides trimmed on the core's cal load to balance ss against ff
+* bottom-plate switches at 50 ff/um: an unselected capacitor adds only its switch's junction, and a narrower
+* switch hides part of its capacitor from the fast kick
+xdc1 DUM DB1 sky130_fd_pr__cap_mim_m3_1 w=6.29 l=6.29
+xds1 DB1 REPSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xdc2 DUM DB2 sky130_fd_pr__cap_mim_m3_1 w=8.07 l=8.07
+xds2 DB2 REPSEL2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xdc3 DUM DB3 sky130_fd_pr__cap_mim_m3_1 w=9.31 l=9.31
+xds3 DB3 REPSEL3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xdc4 DUM DB4 sky130_fd_pr__cap_mim_m3_1 w=10.12 l=10.12
+xds4 DB4 REPSEL4 VSS VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdc5 DUM DB5 sky130_fd_pr__cap_mim_m3_1 w=10.78 l=10.78
+xds5 DB5 REPSEL5 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xdc6 DUM DB6 sky130_fd_pr__cap_mim_m3_1 w=11.23 l=11.23
+xds6 DB6 REPSEL6 VSS VSS sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xdc7 DUM DB7 sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+xds7 DB7 REPSEL7 VSS VSS sky130_fd_pr__nfet_01v8 w=5.3 l=0.15 ad=1.537 as=1.537 pd=11.18 ps=11.18
 
 * sense latch; cmp settles 0.6 ns (ff) to 4.7 ns (ss) after the falling edge, 10 ns before it is read
 xt T EV VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -51,7 +51,7 @@ xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer ws
 
 xdivider VDD VSS MID L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 CKR CKRB OUT OUTB dalsine_divider
 xreplica VDD VSS VBN VBC VPRE CALEN REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
-xcomparator VDD VSS CAL VPRE CKC PRE STB CALEN CMP dalsine_comparator
+xcomparator VDD VSS CAL VPRE CKC PRE STB CALEN REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CMP dalsine_comparator
 
 * wire estimates
 cwo OUT VSS 150f

@@ -70,7 +70,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
-`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the core's CAL load for cells and branches 0, 1 and 7. `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
 `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
 
 Sign-off
@@ -110,6 +110,7 @@ the 0.5 µs reset was added, and substep 6.6 minutes).
 | step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,282 to 8,984 | 9.6 to 10.4 min | 25 min |
 | substep | dalsine_core with the decoded inputs from bench sources, the load's DC equivalent | 5.15 us, one code every 20 ns | 20,008 | 11.4 to 14.8 min | 30 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 27 s of wall time a sample | 2 min |
+| cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min a branch alone; no row uses it, CI does not run it | 5 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
