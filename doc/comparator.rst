@@ -329,16 +329,17 @@ logic reads CMP. It prints offset_na and precharge_gate_v, the highest precharge
      - 20 samples (nA)
      - Sigma (nA)
    * - tt, 1.8 V, 27 C
-     - 3 to 66
-     - 19
+     - 3 to 72
+     - 21
    * - slow_cold, 1.62 V, 0 C
-     - 47 to 97
-     - 15
+     - 34 to 84
+     - 14
    * - fast_hot, 1.98 V, 85 C
-     - 16 to 116
-     - 29
+     - 9 to 116
+     - 39
 
-The trip point lies below the replica current at every corner in most samples. A sample
+The sigma is that of the signed trip error. The trip point lies below the replica current in most
+samples at tt and in every sample at slow_cold, and above it in most samples at fast_hot. A sample
 takes about 11 s of CPU under signoff sim at each corner, and 16 s in a standalone run, which also
 reads the model library.
 

@@ -64,6 +64,11 @@ against branch k and no mismatch. The runs are ``signoff sim signoff/dalsine.tom
      - 2309
      - 301
 
+The comparator row, on the cmp testbench with branch 0 and 20 mismatch samples, has a worst of
+72 nA at tt, 84 nA at slow_cold and 116 nA at fast_hot, against 78 nA at tt and 147 nA at fast_hot
+before the change (schematic, ``signoff sim signoff/dalsine.toml cmp --samples 20``). Every branch
+share in the track bench stays within 0.19% at the three corners, since the replica is unchanged.
+
 The added capacitors do not follow the corners as CAL does, so cell 7 keeps about 300 nA at
 fast_hot, 0.07% of its step. Making the replica's steering switch a saturated cascode would remove
 most of the branch-dependent load at its source, but the mirror output then needs a window of

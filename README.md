@@ -17,8 +17,10 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone (`make check`); later commits
-changed documents only. The array is drawn, and every bench that holds it simulates its
+The figures below come from CI's whole `signoff run` on a clean clone (`make check`). Since then the
+comparator's dummy has gained the capacitors switched by REPSEL, and the rows that hold the
+comparator have not been through CI again. With that change `signoff sim` gives the comparator row a
+worst of 72, 84 and 116 nA at the three corners. The array is drawn, and every bench that holds it simulates its
 extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
 wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
 20 mismatch samples at each corner, and the worst sample is given. The error model is not built
