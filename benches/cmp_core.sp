@@ -64,7 +64,7 @@ vt2 T2 0 0
 vt3 T3 0 {vdd}
 xarray VDD 0 VBN VBC T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 dalsine_array
 
-* steering as in the core while cell k is calibrated: its cal switch on, every other cell on outb
+* steering as in the core while cell k is calibrated, retiming latches held open: its cal switch on, every other cell on outb
 xsteer0 VDD 0 X0 0 0 CALSEL0 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
 xsteer1 VDD 0 X1 0 0 CALSEL1 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
 xsteer2 VDD 0 X2 0 0 CALSEL2 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=18.48 wcal=3.7 wdp=2.31 wdn=0.58

@@ -368,6 +368,10 @@ replica current, signed) and offset_na (its magnitude). A run takes about 3 minu
      - −82
      - −82
      - 74
+   * - 4
+     - −90
+     - −160
+     - 199
    * - 7
      - −98
      - −184
@@ -397,9 +401,9 @@ of the eight has a sigma of 0.11 to 0.33% of its value, 0.3% or less except bran
 Open problems
 -------------
 
-The REPSEL capacitors were trimmed on cells 1 and 7, and branches 2 to 6 were set between them
-without a run of their own. Their trip errors on the core's load are not measured, and neither is
-the spread over mismatch on that load. The largest measured error is 301 nA, cell 7 at fast_hot,
+The REPSEL capacitors were trimmed on cells 1 and 7, and branches 2 to 6 were set between them.
+Of those, only cell 4 was run on the core's load, and the spread over mismatch on that load is not
+measured. The largest measured error is 301 nA, cell 7 at fast_hot,
 where CAL grows more than the MIM capacitors do. A saturated cascode in the replica's steering
 switch would take most of the branch-dependent load off CAL and is not made.
 

@@ -146,7 +146,7 @@ The unit-based cells, trims and replica, the pulsed retiming latches and the seg
      - The comparator's fixed trip-point error grows with the load that the selected cell and branch put on CAL, and the cmp bench measures only branch 0 with 4 µm switches. In dalsine_core, with cell k at code 8 against branch k, the trip point lies 27 nA (tt) and 61 nA (fast_hot) from balance for cell 0, but 1.25 µA (tt), 0.60 µA (slow_cold) and 2.01 µA (fast_hot) for cell 7 and 1.55 µA for cell 4 at fast_hot. The dummy is matched to about 160 fF, while CAL carries about 410 fF with cell 7, so the latch kicks CAL and the dummy differently. Cells 4 to 11 end about 0.5% high at fast_hot, nearly in proportion to their steps, which acts mostly as a gain error.
      - medium
      - The dummy's load follows the selected branch. REPSEL1 to REPSEL7 each switch a MIM capacitor of 83 to 267 fF onto the dummy at its bottom plate, trimmed on the core's CAL load to balance slow_cold against fast_hot, and the fixed dummy capacitor was reduced by the switches' junctions, so branch 0 is unchanged. The replica's steering switch is not made a cascode. The comparator row is still measured, as defined, on the smallest branch.
-     - cmp_core testbench (``signoff sim signoff/dalsine.toml cmp_core --at branch=B``) for cells and branches 0, 1 and 7 at tt, slow_cold and fast_hot, extracted array, no mismatch: trip errors of −184 to 301 nA, from 1.3 µA (tt), 0.59 µA (slow_cold) and 2.3 µA (fast_hot) for cell 7 before. The comparator row with 20 samples at each corner, worst of 72, 84 and 116 nA. Branches 2 to 6 and mismatch on the core's load are not run (Comparator reference, Open problems).
+     - cmp_core testbench (``signoff sim signoff/dalsine.toml cmp_core --at branch=B``) for cells and branches 0, 1, 4 and 7 at tt, slow_cold and fast_hot, extracted array, no mismatch: trip errors of −184 to 301 nA, from 1.3 µA (tt), 0.59 µA (slow_cold) and 2.3 µA (fast_hot) for cell 7 before. The comparator row with 20 samples at each corner, worst of 72, 84 and 116 nA. Branches 2, 3, 5 and 6 and mismatch on the core's load are not run (Comparator reference, Open problems).
    * - V2
      - The CAL capacitance budget (200 fF, at least 19 mV at 192 nA in 20 ns) holds in the cmp bench (160 fF) but not in the core for the larger cells: 194 to 200 fF with cell 0, 266 to 290 fF with cell 1 and 320 to 457 fF with cell 7 over the corners, since the replica's steering switch is in triode at tt and the cell's cascode at slow_cold. 192 nA is 0.5% of cell 0's step only; 0.5% of cell 7's step is 1.95 µA.
      - low

@@ -9,8 +9,8 @@ The comparator's dummy was matched to the CAL load of the cmp testbench, which h
 the selected mirror's output node. That node carries the mirror's output drain, up to 790 µm wide,
 and follows CAL through the steering switch, which is in triode at tt and fast_hot. At 1 MHz CAL
 measures 197 fF with cell 0 and 427 fF with cell 7 at tt, and 484 fF with cell 7 at fast_hot,
-while the dummy stayed matched to the 184 fF of the cmp testbench. The sense latch's kick therefore moved the dummy further than
-CAL, and the trip point of cell 7 lay 1.3 µA (tt) and 2.3 µA (fast_hot) above the replica current.
+while the dummy stayed matched to the 184 fF of the cmp testbench. The sense latch's kick
+therefore moved the dummy further than CAL, and the trip point of cell 7 lay 1.3 µA (tt) and 2.3 µA (fast_hot) above the replica current.
 
 Fix
 ---
@@ -56,6 +56,13 @@ against branch k and no mismatch. The runs are ``signoff sim signoff/dalsine.tom
      - −82
      - 613
      - 74
+   * - 4
+     - not run
+     - −90
+     - not run
+     - −160
+     - not run
+     - 199
    * - 7
      - 1301
      - −98
