@@ -323,6 +323,10 @@ The rise and fall delays are within 12 ps of each other at every corner and ever
 The substep testbench at slow_cold (``signoff sim signoff/dalsine.toml substep --corner
 slow_cold``) gave error_lsb 0.028 at code 240 (0.028 before), and the step testbench at slow_cold
 (``signoff sim signoff/dalsine.toml step --corner slow_cold``) gave settle_ns 1.69 (1.67 before),
-against limits of 0.5 sub-steps and 3 ns. Both hold the drawn array's extraction. The top
-testbench has not been run since the change, and the divider units' own difference between their
-two directions is still there.
+against limits of 0.5 sub-steps and 3 ns. Both hold the drawn array's extraction. The divider
+units' own difference between their two directions is still there.
+
+The top testbench with this change and the comparator as it was then (``signoff sim
+signoff/dalsine.toml top --corner CORNER``, extracted array) gave sfdr_db 54.8 at tt (54.4 before)
+and 52.3 at slow_cold (51.4 before), with the settled transfer at 61.5 dB at both. The aim of 55 dB
+is still missed at tt by 0.2 dB and at slow_cold by 2.7 dB.
