@@ -264,7 +264,7 @@ Each block's shortest bench was run once at the crossings that the specification
 res and cap low at 1.62 V and 0 C, ff with them high at 1.98 V and 85 C). The array is the drawn
 one's extraction. The track figures are in the table above.
 
-.. list-table:: Crossed corners, one run each
+.. list-table:: Crossed corners, one run each, after the steering and comparator changes
    :header-rows: 1
 
    * - Corner
@@ -273,49 +273,50 @@ one's extraction. The track figures are in the table above.
      - crossing, worst area a boundary (mV·ns)
      - crossing, rise less fall delay (ps)
    * - ss, 1.98 V, 0 C
-     - 116
-     - 1.15
-     - 0.12
-     - −25
+     - 103
+     - 1.14
+     - 0.18
+     - +5.3
    * - ff, 1.62 V, 85 C
      - 59
-     - 1.34
-     - 0.26
-     - −23
+     - 1.16
+     - 0.20
+     - −1.4
    * - ss, 1.62 V, 85 C
      - 53
      - 1.53
-     - 0.19
-     - −45
+     - 0.12
+     - −8.3
    * - ff, 1.98 V, 0 C
-     - 34
+     - 41
      - 1.22
-     - 0.15
-     - −4
-   * - ss, 1.62 V, 0 C, res and cap low
-     - 3
-     - 1.67
-     - 0.09
-     - −57
-   * - ff, 1.98 V, 85 C, res and cap high
-     - 97
-     - 1.23
      - 0.17
-     - −2
+     - +7.7
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 22
+     - 1.69
+     - 0.20
+     - −2.2
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 53
+     - 1.21
+     - 0.21
+     - +11.8
 
 No block stopped working and no row was missed at a crossing: the comparator stays within its
-192 nA (no mismatch), the full-scale step settles within 3 ns, and every crossing area is within the
-plan's 0.5 mV·ns. The plan's 30 ps between rise and fall delays is missed at ss, 1.62 V, 85 C
-(45 ps) and with ss and the passives low (57 ps), as at slow_cold (design note "Transient at every
-segment boundary"). The crossing bench's residual, the part of a step's area that its fit leaves,
-reached 3.1 to 3.3 mV·ns for rising steps at ff, 1.62 V, 85 C and ss, 1.62 V, 85 C, against 0.5 to
-1.1 mV·ns elsewhere; that was not looked into further. No crossed case was added as a row of
-signoff/dalsine.toml, since none missed a row.
+192 nA (no mismatch), the full-scale step settles within 3 ns, every crossing area is within the
+plan's 0.5 mV·ns, and the rise and fall delays are within the plan's 30 ps of each other. The cmp
+and step columns come from ``signoff sim tools/crossed.toml cmp`` and ``step`` at each corner after
+the comparator's dummy gained its REPSEL capacitors and the OUTB gate driver changed, the crossing
+columns from the runs of the design note "Transient at every segment boundary", section "Rising and
+falling delays". The comparator on the core's CAL load (cmp_core) was not run at the crossed
+corners. No crossed case was added as a row of signoff/dalsine.toml, since none missed a row.
 
-These figures were taken before the OUTB select's latch and gate driver changed. After the change
-the rise and fall delays are within 12 ps of each other at every crossed corner and every crossing
-area is within 0.25 mV·ns a boundary (design note "Transient at every segment boundary", section
-"Rising and falling delays").
+Before those two changes the same benches gave the same picture except for the delays: rise and
+fall were 45 ps apart at ss, 1.62 V, 85 C and 57 ps apart with ss and the passives low, as at
+slow_cold. The crossing bench's residual, the part of a step's area that its fit leaves, then
+reached 3.1 to 3.3 mV·ns for rising steps at ff, 1.62 V, 85 C and ss, 1.62 V, 85 C, against 0.5 to
+1.1 mV·ns elsewhere; that was not looked into further.
 
 Bench runs
 ----------
