@@ -92,7 +92,7 @@ at the major carry"), CAL_ERR in every finished run at slow_cold and fast_hot wi
 corners"). The sweep below was run on the cells, trims and replica built from one finger, with the
 drawn array's extraction.
 
-.. list-table:: make calsweep, 20 samples a corner, extracted array with the other blocks as schematic
+.. list-table:: make calsweep, 20 samples a corner, extracted array with the other blocks as schematic, after the comparator's REPSEL capacitors
    :header-rows: 1
 
    * - Corner
@@ -105,27 +105,30 @@ drawn array's extraction.
    * - tt
      - 0
      - 20 of 20
-     - 10 of 20
+     - 12 of 20
      - 1.05%
-     - 5.26
+     - 5.25
      - 0
    * - slow_cold
      - 0
      - 20 of 20
-     - 9 of 20
+     - 10 of 20
      - 1.17%
-     - 4.51
+     - 4.46
      - 0
    * - fast_hot
      - 0
      - 20 of 20
      - 11 of 20
      - 0.98%
-     - 5.79
+     - 5.80
      - 0
 
 No run's trim falls at a carry. The stretch figure, every step within 0.75% in 19 of 20 runs, is not
-met at any corner.
+met at any corner. The sweep before the comparator change gave the same worst errors with 10, 9 and
+11 runs within 0.75% and margins of 5.26, 4.51 and 5.79 steps. The calibration bench measures the
+trip point on branch 0 only (the cmp testbench), so the load-dependent trip error of the larger
+branches (Comparator reference, Trip point on the core's CAL load) is not in these figures.
 
 .. list-table:: Replica branch share of the eight, sigma over mean (%), same runs
    :header-rows: 1
