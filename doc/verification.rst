@@ -51,7 +51,7 @@ At slow_cold branch 2 misses the goal by 1.9 nA and branch 3 meets it at 20.0 nA
 Late comparator enables (DR3)
 -----------------------------
 
-``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. The precharge gate stays below 1 mV from 0.5 ns after the falling edge that starts the integration to the strobe at every corner, and the ranges of offset_na equal those with no launch delay within one search step (6.25 nA). The comparator row is met in both cases. The figures are in the comparator reference.
+``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. The precharge gate stays below 1 mV from 0.5 ns after the falling edge that starts the integration to the strobe at every corner, and the ranges of offset_na equal those with no launch delay within one search step (6.25 nA). The comparator row is met in both cases. The figures are in the comparator reference. After the comparator's dummy gained its REPSEL capacitors, ``make dr3`` gave a worst of 72, 84 and 122 nA at tt, slow_cold and fast_hot (72, 84 and 116 nA with no launch delay), and the precharge gate reached 1.08 mV in one slow_cold sample, against 0.45 mV at tt and 0.65 mV at fast_hot.
 
 Calibration over mismatch
 -------------------------
@@ -128,7 +128,7 @@ No run's trim falls at a carry. The stretch figure, every step within 0.75% in 1
 met at any corner. The sweep before the comparator change gave the same worst errors with 10, 9 and
 11 runs within 0.75% and margins of 5.26, 4.51 and 5.79 steps. The calibration bench measures the
 trip point on branch 0 only (the cmp testbench), so the load-dependent trip error of the larger
-branches (Comparator reference, Trip point on the core's CAL load) is not in these figures.
+branches (Replica and comparator reference, Verification) is not in these figures.
 
 .. list-table:: Replica branch share of the eight, sigma over mean (%), same runs
    :header-rows: 1
