@@ -32,4 +32,6 @@ fall.
 
 The cost of the top run lies in the sample clock's activity over the tone, which the row needs, and
 in the device evaluations of every switch cell at each of those points. The ledger's quarter is
-not held.
+not held. In CI's run after the substep bench was rebuilt, the three top runs took 25.1 to 25.7
+minutes of CPU each, against 31.6 to 36.2 in the CI runs before, since the machine carried less
+load at the same time.

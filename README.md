@@ -17,10 +17,8 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone (`make check`). Since then the
-comparator's dummy has gained the capacitors switched by REPSEL, and the rows that hold the
-comparator have not been through CI again. With that change `signoff sim` gives the comparator row a
-worst of 72, 84 and 116 nA at the three corners. The array is drawn, and every bench that holds it simulates its
+The figures below come from CI's whole `signoff run` on a clean clone (`make check`); later commits
+changed documents, the tone plots and the time limit of a bench that CI does not run. The array is drawn, and every bench that holds it simulates its
 extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
 wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
 20 mismatch samples at each corner, and the worst sample is given. The error model is not built
@@ -28,12 +26,12 @@ yet.
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
-| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 54.4 dB | 51.4 dB | 56.0 dB | top |
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 54.8 dB | 52.3 dB | 55.9 dB | top |
 | READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
-| Power playing the tone | ≤ 18 mW at tt | 9.00 mW | 7.55 mW | 10.51 mW | top |
-| Full-scale step settled to 0.5% | ≤ 3 ns | 1.14 ns | 1.67 ns | 1.23 ns | step |
-| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
-| Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 78 nA | 97 nA | 147 nA | cmp |
+| Power playing the tone | ≤ 18 mW at tt | 9.01 mW | 7.54 mW | 10.50 mW | top |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.14 ns | 1.69 ns | 1.21 ns | step |
+| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.028 | | substep |
+| Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
 | Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.56% | 1.77% | 1.98% | shape |
 | Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
 | CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
@@ -41,7 +39,7 @@ yet.
 The shape row's configuration runs its 20 samples at tt; the slow_cold and fast_hot figures come from
 `signoff sim signoff/dalsine_array.toml shape --samples 20` at those corners. The settled transfer
 (the mean of the last quarter of each sample) gives 61.5 dB at every corner, so the dynamic error
-still costs 5 to 10 dB; the aim of 55 dB at every corner is met at fast_hot only (design note
+still costs 6 to 9 dB; the aim of 55 dB at every corner is met at fast_hot only (design note
 "Transient at every segment boundary").
 
 READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one
@@ -52,11 +50,14 @@ Start-up).
 
 Calibration over mismatch is replayed from block runs (`make calsweep`, 20 samples a corner, the
 drawn array's extraction): every step is within 1.5% of its design value in 20 of 20 runs at tt,
-slow_cold and fast_hot, the worst is 1.17% (slow_cold), and at least 4.5 trim steps of range are
-left in every run. Within 0.75% holds in 9 to 11 of 20 (Verification records, Calibration over
+slow_cold and fast_hot, the worst is 1.17% (slow_cold), and at least 4.4 trim steps of range are
+left in every run. Within 0.75% holds in 10 to 12 of 20 (Verification records, Calibration over
 mismatch). With every trim at code 8 each cell is within −1.6% to +0.4% of its replica branch at
 the three corners and the four crossed ones, and each branch's share within 0.2% of its design share
-(Verification records, Cells against the replica over the corners).
+(Verification records, Cells against the replica over the corners). On the core's CAL load, where
+the selected cell and branch load the comparator, its trip point lies within −184 to +301 nA of
+balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`make cmp_core`, Replica and
+comparator reference, Verification).
 
 ![tone at typical](doc/top_tt.png)
 
@@ -101,27 +102,31 @@ Simulation cost
 The whole circuit (dalsine_core) holds 1153 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
 capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
-own statistics (`rusage all`) from two CI runs of `signoff run` on clean clones, on this project's machine
-with 8 cores, where the three top runs, the three step runs, the substep run and the cmp samples ran
-at once; a run alone takes about half that CPU time (the top bench at tt took 20.2 minutes before
-the 0.5 µs reset was added, and substep 6.6 minutes).
+own statistics (`rusage all`) from CI's run of `signoff run` on a clean clone, on this project's
+machine with 8 cores, where the three top runs, the three step runs, the substep run and the cmp
+samples ran at once. The cmp and shape decks print no statistics, so their column gives the wall
+time of a sample from its run folder.
 
 | Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
 |---|---|---|---|---|---|
-| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 35,098 to 36,986 | 31.6 to 36.2 min | 75 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,282 to 8,984 | 9.6 to 10.4 min | 25 min |
-| substep | dalsine_core with the decoded inputs from bench sources, the load's DC equivalent | 5.15 us, one code every 20 ns | 20,008 | 11.4 to 14.8 min | 30 min |
-| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 27 s of wall time a sample | 2 min |
-| cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min a branch alone; no row uses it, CI does not run it | 5 min |
+| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,865 to 36,902 | 25.1 to 25.7 min | 75 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,127 to 8,958 | 5.4 to 5.8 min | 25 min |
+| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 6,333 | 3.3 min | 15 min |
+| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 22 s a sample (31 s at most) | 2 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
+| repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
+| cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
 
-The two runs of `bash .ci/run` took 47.9 and 43.6 minutes of wall time and 183 and 165 minutes of
-CPU on 8 cores, the first with some other simulations sharing the machine. The plan's ledger is held for the top bench's time points, the cmp
-samples and the shape row. It is not held for the top bench's CPU time, which did not fall by a
-quarter although the circuit lost 19% of its devices, since the 0.5 µs reset added 9% of simulated
-time, nor for the substep bench (6.6 CPU minutes alone against 5).
+`bash .ci/run` on a clean clone took 30.0 minutes of wall time and 124 minutes of CPU on 8 cores
+(`/usr/bin/time`), against 43.6 to 47.9 and 165 to 183 minutes before the substep bench was rebuilt.
+The plan's ledger is held for the top bench's time points, the substep bench (3.3 CPU minutes in CI,
+2.9 alone, against 5), the cmp samples and the shape row. The top bench took 25.1 to 25.7 CPU
+minutes in CI against about 35 in the CI run before the rebuild, but that comes from a lighter
+machine: run side by side on this machine, the first landing and the rebuilt circuit took 26.3 and
+27.4 minutes, so the quarter less that the ledger asks of the circuit is not held (design note "Top
+bench over its time limit").
 
 Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
