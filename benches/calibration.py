@@ -23,11 +23,19 @@ def environment_file(name):
     return Path(path)
 
 
+BENCH_INCLUDE = ".include $ROOT/benches/"
+
+
 def with_blocks(deck, header, netlist):
-    # the corner's header and the blocks take the place of the deck's own models, blocks and supply
+    # the corner's header and the blocks take the place of the deck's own models, blocks and supply;
+    # the benches' own helpers stay, with the project root written out
     title, *lines = deck.read_text().splitlines()
-    kept = [line for line in lines
-            if not line.lower().startswith((".lib", ".include", ".param vdd="))]
+    kept = []
+    for line in lines:
+        if line.startswith(BENCH_INCLUDE):
+            kept.append(line.replace("$ROOT", str(ROOT), 1))
+        elif not line.lower().startswith((".lib", ".include", ".param vdd=")):
+            kept.append(line)
     return "\n".join([title, f".include {header}", f".include {netlist}", *kept]) + "\n"
 
 

@@ -5,6 +5,8 @@ cmp_core testbench: comparator trip point on the core's cal load, cell k at code
 .include $ROOT/spice/dalsine_steer.spice
 .include $ROOT/spice/dalsine_replica.spice
 .include $ROOT/spice/dalsine_comparator.spice
+.include $ROOT/spice/dalsine_core.spice
+.include $ROOT/benches/launch_flop.inc
 
 .param vdd=1.8
 .param branch=0
@@ -29,34 +31,6 @@ rstb STBF STB 2k
 cpre PRE 0 5f
 cstb STB 0 5f
 
-* toggle flip-flop standing for the logic's registers, q = 1 at the start
-.subckt launch_flop VDD VSS CK Q QB
-xc1p CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xc1n CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xc2p CKD CKB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xc2n CKD CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1n QB CKB MA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm1p QB CKD MA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm2p MB MA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2n MB MA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm3p MC MB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm3n MC MB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm4n MC CKD MA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xm4p MC CKB MA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs1n MB CKD SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs1p MB CKB SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs2p SB SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs2n SB SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs3p SC SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xs3n SC SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs4n SC CKB SA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xs4p SC CKD SA VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xq1p Q SA VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xq1n Q SA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xq2p QB SB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xq2n QB SB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-.ends launch_flop
-
 * every cell at code 8
 vt0 T0 0 0
 vt1 T1 0 0
@@ -65,22 +39,12 @@ vt3 T3 0 {vdd}
 xarray VDD 0 VBN VBC T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 T0 T1 T2 T3 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 dalsine_array
 
 * steering as in the core while cell k is calibrated, retiming latches held open: its cal switch on, every other cell on outb
-xsteer0 VDD 0 X0 0 0 CALSEL0 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
-xsteer1 VDD 0 X1 0 0 CALSEL1 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
-xsteer2 VDD 0 X2 0 0 CALSEL2 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=18.48 wcal=3.7 wdp=2.31 wdn=0.58
-xsteer3 VDD 0 X3 0 0 CALSEL3 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=24.87 wcal=4.97 wdp=3.11 wdn=0.78
-xsteer4 VDD 0 X4 0 0 CALSEL4 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=30.31 wcal=6.06 wdp=3.79 wdn=0.95
-xsteer5 VDD 0 X5 0 0 CALSEL5 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=34.58 wcal=6.92 wdp=4.32 wdn=1.08
-xsteer6 VDD 0 X6 0 0 CALSEL6 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=37.52 wcal=7.5 wdp=4.69 wdn=1.17
-xsteer7 VDD 0 X7 0 0 CALSEL7 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=39.02 wcal=7.8 wdp=4.88 wdn=1.22
-xsteer8 VDD 0 X8 0 0 CALSEL8 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=39.02 wmid=39.02 wcal=7.8 wdp=4.88 wdn=1.22
-xsteer9 VDD 0 X9 0 0 CALSEL9 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=37.52 wmid=37.52 wcal=7.5 wdp=4.69 wdn=1.17
-xsteer10 VDD 0 X10 0 0 CALSEL10 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=34.58 wmid=34.58 wcal=6.92 wdp=4.32 wdn=1.08
-xsteer11 VDD 0 X11 0 0 CALSEL11 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=30.31 wmid=30.31 wcal=6.06 wdp=3.79 wdn=0.95
-xsteer12 VDD 0 X12 0 0 CALSEL12 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=24.87 wmid=24.87 wcal=4.97 wdp=3.11 wdn=0.78
-xsteer13 VDD 0 X13 0 0 CALSEL13 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=18.48 wmid=18.48 wcal=3.7 wdp=2.31 wdn=0.58
-xsteer14 VDD 0 X14 0 0 CALSEL14 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
-xsteer15 VDD 0 X15 0 0 CALSEL15 VDD 0 OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
+xsteering VDD 0
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ CALSEL0 CALSEL1 CALSEL2 CALSEL3 CALSEL4 CALSEL5 CALSEL6 CALSEL7 CALSEL8 CALSEL9 CALSEL10 CALSEL11 CALSEL12 CALSEL13 CALSEL14 CALSEL15
++ VDD 0 OUT MID OUTB CAL dalsine_steering
 
 * outputs at the level of the terminated load
 rout OUT VDD 25

@@ -46,7 +46,7 @@ vword7 WORD7 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 
 .control
 set num_threads=1
-save v(clk) v(farp) v(farn) v(xdut.xpath.xsteer7.gout) v(xdut.xpath.xsteer7.goutb) v(xdut.xpath.xdivider.xu0.go)
+save v(clk) v(farp) v(farn) v(xdut.xpath.xsteering.xsteer7.gout) v(xdut.xpath.xsteering.xsteer7.goutb) v(xdut.xpath.xdivider.xu0.go)
 tran 0.1n 490n
 let clk = v(clk)
 let outp = v(farp)
@@ -56,8 +56,8 @@ set wr_vecnames
 wrdata step.txt clk outp outn
 
 * switch gates of cell 7 and divider unit 0, for the retiming check
-let gout = v(xdut.xpath.xsteer7.gout)
-let goutb = v(xdut.xpath.xsteer7.goutb)
+let gout = v(xdut.xpath.xsteering.xsteer7.gout)
+let goutb = v(xdut.xpath.xsteering.xsteer7.goutb)
 let gunit = v(xdut.xpath.xdivider.xu0.go)
 wrdata step_gates.txt gout goutb gunit
 rusage all

@@ -90,7 +90,7 @@ The circuit as first landed was read block by block against its CI records, and 
    * - R4
      - CI did not fit a machine of the project's kind: substep passed its 30 minutes and each top run took about 35 CPU minutes.
      - high
-     - Top without KLU, with a 2 ns largest step and pulsed retiming latches (1,153 devices instead of 1,417); substep on dalsine_datapath with the retiming latches held open and no clock, one code every 10 ns into the load's DC equivalent; every bench's time limit at least twice its CPU time.
+     - Top without KLU, with a 2 ns largest step and pulsed retiming latches (1,153 devices instead of 1,417, and 1,167 since the comparator's dummy capacitors); substep on dalsine_datapath with the retiming latches held open and no clock, one code every 10 ns into the load's DC equivalent; every bench's time limit at least twice its CPU time.
      - Time points and CPU time of every bench in the README.
    * - R5
      - An ngspice output file was committed.

@@ -31,6 +31,32 @@ xpath VDD VSS OUT OUTB IREF CKR CKRB CKC CMP
 xbias VDD VSS IREF FSI7 FSI6 FSI5 FSI4 FSI3 FSI2 FSI1 FSI0 VBN VBC VPRE dalsine_bias
 xarray VDD VSS VBN VBC TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TRIM32 TRIM33 TRIM34 TRIM35 TRIM36 TRIM37 TRIM38 TRIM39 TRIM40 TRIM41 TRIM42 TRIM43 TRIM44 TRIM45 TRIM46 TRIM47 TRIM48 TRIM49 TRIM50 TRIM51 TRIM52 TRIM53 TRIM54 TRIM55 TRIM56 TRIM57 TRIM58 TRIM59 TRIM60 TRIM61 TRIM62 TRIM63 X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 dalsine_array
 
+xsteering VDD VSS
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15
++ CALSEL0 CALSEL1 CALSEL2 CALSEL3 CALSEL4 CALSEL5 CALSEL6 CALSEL7 CALSEL8 CALSEL9 CALSEL10 CALSEL11 CALSEL12 CALSEL13 CALSEL14 CALSEL15
++ CKR CKRB OUT MID OUTB CAL dalsine_steering
+
+xdivider VDD VSS MID L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 CKR CKRB OUT OUTB dalsine_divider
+xreplica VDD VSS VBN VBC VPRE CALEN REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
+xcomparator VDD VSS CAL VPRE CKC PRE STB CALEN REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CMP dalsine_comparator
+
+* wire estimates
+cwo OUT VSS 150f
+cwb OUTB VSS 150f
+cwm MID VSS 30f
+cwc CAL VSS 40f
+
+.ends dalsine_datapath
+
+.subckt dalsine_steering VDD VSS
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15
++ A0 A1 A2 A3 A4 A5 A6 A7 A8 A9 A10 A11 A12 A13 A14 A15
++ M0 M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13 M14 M15
++ CALSEL0 CALSEL1 CALSEL2 CALSEL3 CALSEL4 CALSEL5 CALSEL6 CALSEL7 CALSEL8 CALSEL9 CALSEL10 CALSEL11 CALSEL12 CALSEL13 CALSEL14 CALSEL15
++ CKR CKRB OUT MID OUTB CAL
+
 * steering: switches at 10 ua/um to out, mid and outb; cal switches at 50 ua/um keep the cal bus under 200 ff
 xsteer0 VDD VSS X0 A0 M0 CALSEL0 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
 xsteer1 VDD VSS X1 A1 M1 CALSEL1 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
@@ -49,14 +75,4 @@ xsteer13 VDD VSS X13 A13 M13 CALSEL13 CKR CKRB OUT MID OUTB CAL dalsine_steer ws
 xsteer14 VDD VSS X14 A14 M14 CALSEL14 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=11.38 wmid=11.38 wcal=2.28 wdp=1.42 wdn=0.42
 xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=3.84 wmid=3.84 wcal=1.0 wdp=0.84 wdn=0.42
 
-xdivider VDD VSS MID L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 CKR CKRB OUT OUTB dalsine_divider
-xreplica VDD VSS VBN VBC VPRE CALEN REPSEL0 REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CAL dalsine_replica
-xcomparator VDD VSS CAL VPRE CKC PRE STB CALEN REPSEL1 REPSEL2 REPSEL3 REPSEL4 REPSEL5 REPSEL6 REPSEL7 CMP dalsine_comparator
-
-* wire estimates
-cwo OUT VSS 150f
-cwb OUTB VSS 150f
-cwm MID VSS 30f
-cwc CAL VSS 40f
-
-.ends dalsine_datapath
+.ends dalsine_steering

@@ -136,3 +136,31 @@ def test_simulator_notes_pass_and_errors_fail():
     calibration.check_messages("Note: Starting dynamic gmin stepping\nWarning: Pdibl2 = -0.0026 is negative.\n")
     with pytest.raises(RecordError, match="line 2: simulator reported"):
         calibration.check_messages("Note: Starting dynamic gmin stepping\nError: &i(vcell$cell): no such variable.\n")
+
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "calibration.py"
+    spec = importlib.util.spec_from_file_location("calibration_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_deck_keeps_bench_helpers_and_drops_blocks(tmp_path):
+    bench = load_bench()
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n"
+                    ".lib /kit/models.lib tt\n"
+                    ".include ../spice/dalsine_bias.spice\n"
+                    ".include $ROOT/benches/launch_flop.inc\n"
+                    ".param vdd=1.8\n"
+                    "x1 a b launch_flop\n")
+    text = bench.with_blocks(deck, "HEADER", "NETLIST").splitlines()
+
+    assert text[:3] == ["title", ".include HEADER", ".include NETLIST"]
+    assert f".include {bench.ROOT}/benches/launch_flop.inc" in text
+    assert not any("dalsine_bias" in line or ".lib" in line or "vdd=" in line for line in text)
+    assert "x1 a b launch_flop" in text

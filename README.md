@@ -99,7 +99,7 @@ Layout of the project
 Simulation cost
 ---------------
 
-The whole circuit (dalsine_core) holds 1153 transistors and MOS capacitors with the schematic array
+The whole circuit (dalsine_core) holds 1167 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
 capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
 own statistics (`rusage all`) from CI's run of `signoff run` on a clean clone, on this project's
