@@ -309,7 +309,8 @@ one's extraction. The track figures are in the table above.
 No block stopped working and no row was missed at a crossing: the comparator stays within its
 192 nA (no mismatch), the full-scale step settles within 3 ns, every crossing area is within the
 plan's 0.5 mV·ns, and the rise and fall delays are within the plan's 30 ps of each other. The cmp
-and step columns come from ``signoff sim tools/crossed.toml cmp`` and ``step`` at each corner after
+column (schematic, no array in the bench) and the step column (extracted array) come from
+``signoff sim tools/crossed.toml cmp`` and ``step`` at each corner after
 the comparator's dummy gained its REPSEL capacitors and the OUTB gate driver changed, the crossing
 columns from the runs of the design note "Transient at every segment boundary", section "Rising and
 falling delays". The comparator on the core's CAL load (cmp_core) was not run at the crossed

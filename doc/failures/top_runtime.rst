@@ -22,9 +22,9 @@ fall.
 - Two thirds of the points (24,500) fall in the last 1.4 µs, where the sample clock runs: about 73
   a sample, after the clock's two edges, the retiming pulse and the switches moving. The search's
   2.9 µs holds 9,400 and the reset 1,900.
-- On the step bench at tt (490 ns with the sample clock running, 8,624 points in 304 s), raising
-  the Newton limit per point to 30 changed nothing, since the rejections come from the truncation
-  error, Gear integration took 15% longer, and an absolute current tolerance of 0.1 nA saved 3%.
+- On the step bench at tt (extracted array, 490 ns with the sample clock running, 8,624 points in
+  304 s), raising the Newton limit per point to 30 changed nothing, since the rejections come from
+  the truncation error, Gear integration took 15% longer, and an absolute current tolerance of 0.1 nA saved 3%.
   A truncation-error tolerance of 14 or 25 instead of 7 saved 14% or 21%, but moved the far-end
   differential output by up to 11 or 19 mV on the edges (0.24 or 0.52 mV rms over the run, on a
   232 mV step), which is more than the tone's spurs can bear, so neither was taken. These runs

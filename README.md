@@ -56,7 +56,8 @@ mismatch). With every trim at code 8 each cell is within −1.6% to +0.4% of its
 the three corners and the four crossed ones, and each branch's share within 0.2% of its design share
 (Verification records, Cells against the replica over the corners). On the core's CAL load, where
 the selected cell and branch load the comparator, its trip point lies within −184 to +301 nA of
-balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`make cmp_core`, Replica and
+balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`signoff sim ... cmp_core`,
+extracted array, Replica and
 comparator reference, Verification).
 
 ![tone at typical](doc/top_tt.png)
