@@ -1,0 +1,64 @@
+model path testbench: cells 0 to 7 steered through words that cross segment boundaries, fs 160
+
+.include $ROOT/benches/model_codes.inc
+* the steering instances of cells 0 to 7, written from the core's netlist into the run folder
+.include model_steering.inc
+
+* supply, reference, bias at fs 160, clock through 50 ohm
+vdd VDD 0 {vdd}
+iref VDD IREF 100u
+xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
+rclk CLKS CLK 50
+rclc CLK_CAL 0 50
+xclock VDD 0 CLK CLK_CAL CKD CKC CKR CKRB dalsine_clock
+
+* every trim at the centre code, cal off
+vtrim0 T0 0 0
+vtrim3 T3 0 {vdd}
+vcals CALS 0 0
+xarray VDD 0 VBN VBC
++ T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3
++ T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3 T0 T0 T0 T3
++ X0 X1 X2 X3 X4 X5 X6 X7 X8 X9 X10 X11 X12 X13 X14 X15 dalsine_array
+
+xdivider VDD 0 MID L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 L11 L12 L13 L14 L15 CKR CKRB OUTI OUTBI dalsine_divider
+
+* the core's wire estimates
+cwo OUTI 0 150f
+cwb OUTBI 0 150f
+cwm MID 0 30f
+
+* outputs into the load as the line's own impedance: with both ends matched the far end is the
+* pad delayed by the line, whose lc sections rang at every step
+vout OUTI OUT 0
+voutb OUTBI OUTB 0
+cpadp OUT 0 1p
+rnearp OUT VDD 50
+rfarp OUT VDD 50
+cpadn OUTB 0 1p
+rnearn OUTB VDD 50
+rfarn OUTB VDD 50
+
+* cal held at vpre
+ehold HOLD 0 VPRE 0 1
+vcal CAL HOLD 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* no co-simulation here, so klu is safe; gear, since the pad's 25 ps pole rings under the
+* trapezoidal rule
+option klu
+option method=gear
+save v(clk) v(out) v(outb) v(mid) i(vout) i(voutb) i(vx0) i(vx1) i(vx2) i(vx3) i(vx4) i(vx5) i(vx6) i(vx7)
+tran 0.1n 119.3n 0 0.5n
+let last = time[length(time) - 1]
+if last < 119.3n
+  echo "error: transient stopped at $&last s"
+  quit 1
+end
+wrdata model_path.txt v(clk) v(out) v(outb) v(mid) i(vout) i(voutb) i(vx0) i(vx1) i(vx2) i(vx3) i(vx4) i(vx5) i(vx6) i(vx7)
+rusage all
+.endc
+.end
