@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core logic dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
 
 all: build
 
@@ -60,6 +60,10 @@ cmp_core:
 	for branch in 0 1 7; do \
 		signoff sim $(CONFIG) cmp_core --corner $(CORNER) --at branch=$$branch || exit 1; \
 	done
+
+# logic testbench and reset test in Icarus
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
 
 # design-review runs, recorded in doc/verification.rst
 dr1: build
