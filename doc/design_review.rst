@@ -51,12 +51,12 @@ The architecture was reviewed before design work by readers who had only the req
      - FS handed back in the cycle that READY rose, so the first tone samples have the wrong amplitude.
      - low
      - FS is restored, then 8 cycles pass before READY rises.
-     - Search sequence in tests/test_logic_cosim.py. The tone at FS = 255 comes with the model's make targets.
+     - Search sequence in tests/test_logic_cosim.py and the logic testbench, which expects FSI to follow FS from 8 cycles before READY. The tone at FS = 255 comes with the model's make targets.
    * - DR9
      - READY rose after a search ran off its range, with nothing reported.
      - low
      - CAL_ERR output.
-     - tests/test_logic_cosim.py with the decision held high and held low. The behavioural cell 11% and 5% high comes with the logic bench.
+     - tests/test_logic_cosim.py with the decision held high and held low. The logic testbench expects CAL_ERR with a behavioural cell 11% high and none with one 5% high (Logic, Verification).
 
 Review of the first landing
 ---------------------------

@@ -313,3 +313,92 @@ a reference of the sequence above.
    * - calen_low
      - CAL_EN low, ``logic_delay`` 1.5 ns
      - READY at edge 10, trims 8, CAL_ERR low, outputs 1.5 to 1.7 ns after their clock edge
+
+Verification
+------------
+
+The testbench ``tests/logic/dalsine_logic_tb.sv`` runs ``dalsine_logic`` in Icarus against a
+behavioural model of the analog side. Cell i gives its design step times 1 + e_i + 0.01 (c − 8) at
+trim code c, where e_i is its set error. Replica branch b gives the step of cell b plus half a trim
+step and serves cells b and 15 − b. The comparator goes high when the selected cell's current
+exceeds the selected branch's by more than 40 nA. It captures ``pre`` and ``stb`` at a falling edge
+of CKC and latches its decision at the next falling edge, which the logic reads at the rising edge
+after that. CKD runs at 250 MHz and CKC at a period of 20.066 ns from an offset of 3.141 ns, so the
+two clocks slip by 66 ps a cycle and no two rising edges coincide. The expected trim codes come from
+a successive-approximation search that the testbench computes from the same currents, and the
+expected outputs at every CKC edge from those codes and the search sequence above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Checks
+   * - model
+     - none
+     - the testbench's own search gives code 8 for a cell 0.2% high, 12 for 3.8% low, 3 for 5% high
+       and 0 for 11% high, and its decode of word 0x35 gives A = 0x0007, M = 0x0008 and L = 0x001F
+   * - reset
+     - RST_N low from time 0 with the clocks running
+     - reset values of every output
+   * - search
+     - set errors of −3.8% to +3.3%, FS = 255, a new pseudo-random WORD every CKD cycle
+     - outputs at 22 spot edges and at every edge from 0 to 199, final trim codes, READY at edge 170,
+       ``fsi`` equal to FS from edge 162, 64 strobes each with one cell, one branch and a known trim
+       selected and none of them changed during the integration, CAL_ERR low, A, M and L zero until
+       the third CKD edge after READY and decoded from then on, then each of the 256 words decoded in
+       turn with a new word every cycle
+   * - cell 9 11% high
+     - the errors of search with cell 9 at +11%
+     - outputs at 3 spot edges and at every edge, then trim codes, READY, ``fsi`` and strobes as in
+       search, CAL_ERR high (DR9)
+   * - cell 9 5% high
+     - the errors of search with cell 9 at +5%
+     - as for cell 9 11% high, with trim code 3 and CAL_ERR low (DR9)
+   * - reset in the search
+     - cell 0 11% high, RST_N asserted after edge 60, then the errors of search
+     - CAL_ERR high before the reset, reset values 0.3 ns after RST_N falls and after three CKC edges,
+       then a whole search checked as in search except for the sweep of the 256 words
+   * - CAL_EN low
+     - FS = 93
+     - outputs at every edge, READY at edge 10, ``fsi`` equal to FS from edge 2, no strobe, every trim
+       at code 8, CAL_ERR low, decode after READY
+
+The testbench prints a line starting ``fail:`` for each failed check, and ends with ``checks = N``
+and ``failures = N``.
+
+The reset test ``tests/logic/dalsine_logic_reset_tb.sv`` checks every one of the 149 output bits for
+x or z at 92 points and prints a line starting ``unknown:`` for each unknown bit, then
+``reset_unknowns = N``. The points are with RST_N low from time 0 before any clock edge, in reset
+with the clocks running, at 40 CKC edges after each of two releases, 0.3 ns after a reset in the
+search and at the three edges after it, and in a reset asserted with both clocks stopped. RST_N
+starts unknown and is driven low at time 0. A variable that is initialised low in its declaration
+gives the flip-flops no falling edge, so in Icarus every output would stay unknown.
+
+``python3 benches/logic.py`` compiles both testbenches with ``iverilog -g2012``, runs them with
+``vvp`` in the folder that ``SIGNOFF_DIR`` names, and prints ``failures = N`` and
+``reset_unknowns = N``. ``make logic`` runs it in ``build/logic``. It exits with an error and prints
+no figure when a tool is missing, a compilation or a simulation fails, or a log holds a line it does
+not expect, a summary line that is missing, repeated or not a count, no checks, or a number of item
+lines that differs from its count. signoff runs it as the bench ``logic`` for the rows
+``logic_bench`` and ``logic_reset``, at tt only, because no corner bears on a zero-delay simulation.
+
+The planted fault ``tests/faults/logic_cal_err_code.patch`` tests CAL_ERR on the stored code of the
+cell, which still holds the trial of bit 0, instead of on the final code. With it applied to a copy,
+the testbench reports 7 failures (CAL_ERR missing in the case with cell 9 11% high and in the
+reset in the search) and the reset test none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run of ``benches/logic.py`` on this RTL
+     - Checks
+     - Result
+   * - testbench
+     - 359
+     - ``failures = 0``
+   * - reset test
+     - 92 points, 149 bits each
+     - ``reset_unknowns = 0``
+
+The two runs take less than a second of CPU time together.

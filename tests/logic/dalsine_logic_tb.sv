@@ -59,7 +59,6 @@ module dalsine_logic_tb;
         .cal_err(cal_err)
     );
 
-    // clocks
     // CKC rises on odd picoseconds and CKD on whole nanoseconds, so no two rising edges coincide
     // and the order of zero-delay events never decides a crossing
     always #2 clk = ~clk;
@@ -112,8 +111,9 @@ module dalsine_logic_tb;
     int                      strobes = 0;
 
     always @(negedge clk_cal) begin
-        int index;
-        int branch;
+        int         index;
+        int         branch;
+        logic [3:0] code;
 
         if (strobe_armed && rst_n === 1'b1) begin
             strobes++;
@@ -121,11 +121,12 @@ module dalsine_logic_tb;
                 window_faults++;
             index = selected(calsel);
             branch = selected({8'd0, repsel});
-            if (index < 0 || branch < 0) begin
+            code = (index < 0) ? 4'bx : trim[4*index +: 4];
+            if (index < 0 || branch < 0 || $isunknown(code)) begin
                 selection_faults++;
                 cmp <= 1'bx;
             end else begin
-                cmp <= decision(index, trim[4*index +: 4], branch);
+                cmp <= decision(index, code, branch);
             end
         end
         strobe_armed <= stb;
@@ -135,14 +136,12 @@ module dalsine_logic_tb;
     // search expected from the same currents
     logic [3:0] expected_code [16];
     logic [3:0] expected_trial [64];
-    logic       expected_cal_err;
 
     function automatic int cell_at(input int position);
         return CELL_ORDER[60 - 4*position +: 4];
     endfunction
 
     task automatic expect_search;
-        expected_cal_err = 1'b0;
         for (int index = 0; index < 16; index++) begin
             int branch;
             int code;
@@ -157,8 +156,6 @@ module dalsine_logic_tb;
                     code = trial;
             end
             expected_code[index] = code;
-            if (code == 0 || code == 15)
-                expected_cal_err = 1'b1;
         end
     endtask
 
@@ -419,7 +416,7 @@ module dalsine_logic_tb;
         check_count("READY edge", first_edge_ready(), ready_edge);
         check_count("FS handed back 8 cycles before READY", first_edge_fs(), ready_edge - 8);
         check_count("comparator strobes", strobes, enabled ? 64 : 0);
-        check_count("strobes without one cell and one branch selected", selection_faults, 0);
+        check_count("strobes without one cell, one branch and a known trim", selection_faults, 0);
         check_count("strobes with CAL changed in the integration", window_faults, 0);
     endtask
 
@@ -458,7 +455,7 @@ module dalsine_logic_tb;
         rst_n = 1'b0;
         nominal_errors();
 
-        // bench model against the hand-worked codes of a matched, a 5% high and an 11% high cell
+        // testbench model against hand-worked codes and a hand-worked word
         scenario = "model";
         expect_search();
         check_count("code of cell 6, 0.2% high", expected_code[6], 8);
@@ -469,6 +466,8 @@ module dalsine_logic_tb;
         cell_error[9] = 0.11;
         expect_search();
         check_count("code of cell 9, 11% high", expected_code[9], 0);
+        check("decode of WORD 35", decoded(8'h35) === {16'h0007, 16'h0008, 16'h001f},
+              $sformatf("a m l %h", decoded(8'h35)));
         nominal_errors();
 
         repeat (3) @(posedge clk_cal);
