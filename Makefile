@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 calsweep crossed flow layout_gds layout layout_plot clean
 
 all: build
 
@@ -102,6 +102,10 @@ crossed: build layout
 		done; \
 	done; \
 	exit $$status
+
+# the logic through the stock OpenROAD flow in build/flow, and its figures
+flow:
+	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build spec
