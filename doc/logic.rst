@@ -313,3 +313,153 @@ a reference of the sequence above.
    * - calen_low
      - CAL_EN low, ``logic_delay`` 1.5 ns
      - READY at edge 10, trims 8, CAL_ERR low, outputs 1.5 to 1.7 ns after their clock edge
+
+Flow
+----
+
+The logic is placed and routed by the stock OpenROAD flow (ORFS) for the sky130hd platform.
+``flow/run.sh`` runs it from synthesis to the final report in a work folder outside the sources
+(``build/flow`` for ``make flow``, the run folder for the flow bench), then times each corner
+alone. Yosys reads the four sources of ``dalsine_logic`` through its built-in slang frontend
+(``SYNTH_HDL_FRONTEND = slang``), so no conversion step is needed, and ``dalsine_cosim.sv`` is left
+out. The flow's ``make lvs`` is not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - core utilisation, aspect ratio, core margin
+     - 40%, 1, 4 µm
+   * - placement density
+     - 0.65
+   * - ``CORNERS``
+     - slow (``ss_100C_1v60``), fast (``ff_n40C_1v95``), from the PDK's sky130_fd_sc_hd Liberty
+   * - derate
+     - 5%, ``set_timing_derate -early 0.95 -late 1.05`` in the SDC, on cell and net delays
+   * - repair margins
+     - setup 0.05 ns, hold 0.1 ns
+   * - threads
+     - 2 (``NUM_CORES``)
+
+The core margin keeps the power grid's met4 stripe at the right core edge, with its via pads on
+met3, away from the met3 pins. With the platform's margin the router was left with 13 met3 spacing
+errors between VDD and those pins.
+
+The SDC (``flow/dalsine_logic.sdc``) is read by every step, so the derate is seen by the flow's own
+repair and reports. Port delays count from the clock pins, and once the tree is built the clocks
+are propagated, so the logic's clock latency lies on every port path. This is the physical case,
+because CKD and CKC come from the same receivers in dalsine_clock that clock the retiming latches
+and the comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock or port
+     - Against
+     - Delay
+     - Reason
+   * - ``clk``
+     -
+     - period 4 ns
+     - CKD, 250 MHz
+   * - ``clk_cal``
+     -
+     - period 20 ns
+     - CKC, 50 MHz
+   * - both clocks
+     -
+     - asynchronous groups, uncertainty 0.1 ns, transition 0.15 ns
+     - every crossing passes a two-flop synchroniser
+   * - every input, every output
+     -
+     - transition 0.15 ns, load 20 fF
+     - receivers in front, and a latch or switch gate with its wire behind
+   * - ``word[7:0]``
+     - rising ``clk``
+     - input 2.0 ns
+     - WORD changes at the falling edges of CLK
+   * - ``a``, ``m``, ``l``
+     - falling ``clk``
+     - output max 0.0 ns, min −1.3 ns
+     - the retiming latches open a gate delay after the falling edge and close 1.1 to 1.3 ns
+       later (design review, DR1)
+   * - ``cmp``
+     - falling ``clk_cal``
+     - input max 4.0 ns, min 0.0 ns
+     - the SR latch changes after the strobe at the falling edge and holds past the next rising
+       edge
+   * - ``trim``, ``calsel``, ``repsel``, ``fsi``, ``pre``, ``stb``, ``calen``, ``ready``,
+       ``cal_err``
+     - rising ``clk_cal``
+     - output max 10.5 ns, min −0.2 ns
+     - settled 0.5 ns before the falling edge, where the comparator's capture latches open and the
+       integration starts, and held 0.2 ns past the rising edge that closes them
+   * - ``rst_n``, ``cal_en``, ``fs[7:0]``
+     -
+     - false path
+     - RST_N asserts asynchronously and is released through the reset synchronisers, CAL_EN
+       passes its own synchroniser, and FS is static while the search samples it
+
+OpenSTA makes the hold check of A, M and L between the next rising edge and the falling edge before
+it, so the code launched at 4 ns must not reach the pins before the latches opened at 2 ns have
+closed at 3.3 ns. The setup check gives the code exactly the 2 ns to the falling edge, less the
+uncertainty.
+
+After the final report, ``flow/sta_corner.tcl`` loads the routed database, the final SDC and the
+OpenRCX extraction (``6_final.spef``) in OpenROAD with one Liberty at a time, which gives each
+corner its own figures. The extraction is the platform's single RC corner. The same script at the
+typical Liberty (``tt_025C_1v80``) gives the power. ORFS's own final report, with both corners in
+one session, gave the same setup slack and a hold slack 12 ps lower (0.094 ns).
+
+The flow bench (``benches/flow.py``, bench ``flow`` of signoff/dalsine.toml) runs ``flow/run.sh``
+and prints the figures below. It fails if a tool, a report or a metric is missing or a value does
+not parse, and a slack of OpenSTA's 1e30 (no path timed) is a failure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``violations``
+     - detailed routing DRC errors, plus nets that break the antenna rule after routing, plus
+       endpoints with negative setup or hold slack and pins over their maximum slew or capacitance
+       at the slow and fast corners
+   * - ``setup_slack_ns``, ``hold_slack_ns``
+     - worst over the two corners, with the derate; each corner alone as ``setup_slack_slow_ns``
+       and so on
+   * - ``power_typical_mw``
+     - total power at the typical Liberty with OpenSTA's default switching activity
+   * - ``cells``, ``cell_area_um2``, ``die_area_um2``
+     - standard cells (tap cells included, fill cells not), their area, the die area
+
+The figures below come from one run of ``signoff sim signoff/dalsine.toml flow --corner tt`` on
+this project's machine. ``make flow`` gave the same figures. The run took 3.8 minutes of wall time
+and 5.5 minutes of CPU with two threads, against the bench's limit of 15 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack
+     - 0.142 ns
+     - 1.286 ns
+   * - worst hold slack
+     - 0.342 ns
+     - 0.106 ns
+   * - setup and hold violations, maximum slew and capacitance violations
+     - 0
+     - 0
+   * - total power, default activity
+     - 1.99 mW
+     - 2.91 mW
+
+The routing has no DRC error and no antenna violation, so ``violations`` is 0, ``setup_slack_ns``
+is 0.142 ns and ``hold_slack_ns`` is 0.106 ns. The worst setup path runs from the decode's
+registers to M. The design holds 1,146 standard cells, among them 168 flip-flops, 229 tap cells and
+205 buffers for the ports and for timing repair, with 10,010 µm² of cell area in a die of
+144.8 × 144.8 µm (20,967 µm²), 55% of the core. Synthesis alone gave 7,486 µm². At typical the
+logic draws 2.51 mW with the default activity, which is not the tone's, so the figure is an
+estimate.
