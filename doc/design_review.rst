@@ -16,7 +16,7 @@ The architecture was reviewed before design work by readers who had only the req
      - Retiming latches transparent while CLK is low pass the next code, which the zero-delay co-simulation launches within tens of ps, so the switches move 2 ns early.
      - high
      - Retiming latches opened by a short pulse that dalsine_clock makes from each falling edge of CLK (dalsine_steer, dalsine_divider). The logic keeps about 2 ns of setup; the pulse closes 1.1 ns (tt) to 1.3 ns (slow_cold) after the falling edge, which leaves 0.7 to 0.9 ns of hold before the next rising edge.
-     - ``make dr1``: step and top with the co-simulation output delay at 0 and at 1.5 ns, switch-gate crossings compared. Output-delay constraints on A, M and L come with the flow.
+     - ``make dr1``: step and top with the co-simulation output delay at 0 and at 1.5 ns, switch-gate crossings compared. Output delays on A, M and L in the flow's SDC, met at the slow and fast corners by the flow bench (Logic, Flow).
    * - DR2
      - One PMOS mirror for all replica branches is either inaccurate (0.5% sigma at cells 0 and 15) or too slow after a branch change (1 to 3 uA off in the MSB window).
      - high
