@@ -387,8 +387,8 @@ and the comparator.
    * - ``cmp``
      - falling ``clk_cal``
      - input max 4.0 ns, min 0.0 ns
-     - the SR latch changes after the strobe at the falling edge and holds past the next rising
-       edge
+     - the sense latch evaluates from the falling edge, 4 ns are allowed for it and the SR latch
+       behind it, and the SR latch holds the decision past the next rising edge
    * - ``trim``, ``calsel``, ``repsel``, ``fsi``, ``pre``, ``stb``, ``calen``, ``ready``,
        ``cal_err``
      - rising ``clk_cal``
@@ -434,8 +434,9 @@ not parse, and a slack of OpenSTA's 1e30 (no path timed) is a failure.
      - standard cells (tap cells included, fill cells not), their area, the die area
 
 The figures below come from one run of ``signoff sim signoff/dalsine.toml flow --corner tt`` on
-this project's machine. ``make flow`` gave the same figures. The run took 3.8 minutes of wall time
-and 5.5 minutes of CPU with two threads, against the bench's limit of 15 minutes.
+this project's machine. ``make flow`` gave the same figures, in the work tree and on a clean clone
+with an empty HOME. The three runs took 3.8 to 4.2 minutes of wall time and 5.5 to 6.1 minutes of
+CPU with two threads, against the bench's limit of 15 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -7,12 +7,15 @@ create_clock -name clk_cal -period 20.0 [get_ports clk_cal]
 # the two clocks come from separate pins, and every crossing goes through a two-flop synchroniser
 set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks clk_cal]
 
+# jitter, and skew against the receivers that clock the latches and the comparator
 set_clock_uncertainty 0.1 [all_clocks]
 set_clock_transition 0.15 [all_clocks]
 
-# drive, load and derate
+# inputs come from on-chip receivers, and each output drives a latch or switch gate over its wire
 set_input_transition 0.15 [all_inputs]
 set_load 0.02 [all_outputs]
+
+# 5% on every cell and net delay, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -27,7 +30,8 @@ set_output_delay -max 0.0 -clock clk -clock_fall [get_ports {a[*] m[*] l[*]}]
 set_output_delay -min -1.3 -clock clk -clock_fall [get_ports {a[*] m[*] l[*]}]
 
 # comparator decision
-# the sr latch changes up to 4 ns after the falling edge of clk_cal and holds past the next rising edge
+# the sense latch evaluates from the falling edge of clk_cal, with 4 ns allowed for it and the sr
+# latch behind it, and the sr latch holds the decision past the next rising edge
 set_input_delay -max 4.0 -clock clk_cal -clock_fall [get_ports cmp]
 set_input_delay -min 0.0 -clock clk_cal -clock_fall [get_ports cmp]
 
