@@ -403,10 +403,10 @@ and the comparator.
 
 OpenSTA makes the hold check of A, M and L between the next rising edge and the falling edge before
 it, so the code launched at 4 ns must not reach the pins before the latches opened at 2 ns have
-closed at 3.3 ns. The setup check gives the code exactly the 2 ns to the falling edge, less the
+closed at 3.3 ns. The setup check gives the code the 2 ns to the falling edge, less the
 uncertainty.
 
-After the final report, ``flow/sta_corner.tcl`` loads the routed database, the final SDC and the
+After the final report, ``flow/sta_corner.tcl`` loads the routed database, the committed SDC and the
 OpenRCX extraction (``6_final.spef``) in OpenROAD with one Liberty at a time, which gives each
 corner its own figures. The extraction is the platform's single RC corner. The same script at the
 typical Liberty (``tt_025C_1v80``) gives the power. ORFS's own final report, with both corners in
@@ -435,7 +435,7 @@ not parse, and a slack of OpenSTA's 1e30 (no path timed) is a failure.
 
 The figures below come from one run of ``signoff sim signoff/dalsine.toml flow --corner tt`` on
 this project's machine. ``make flow`` gave the same figures, in the work tree and on a clean clone
-with an empty HOME. The three runs took 3.8 to 4.2 minutes of wall time and 5.5 to 6.1 minutes of
+with an empty HOME. Four runs took 3.8 to 4.2 minutes of wall time and 5.5 to 6.1 minutes of
 CPU with two threads, against the bench's limit of 15 minutes.
 
 .. list-table::

@@ -39,7 +39,7 @@ lib_dir="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95 typical:tt_025C_1v80; do
     name=${corner%%:*}
     DALSINE_ODB="$results/6_final.odb" \
-    DALSINE_SDC="$results/6_final.sdc" \
+    DALSINE_SDC="$root/flow/dalsine_logic.sdc" \
     DALSINE_SPEF="$results/6_final.spef" \
     DALSINE_LIB="$lib_dir/sky130_fd_sc_hd__${corner#*:}.lib" \
     DALSINE_REPORT="$work/sta_$name.rpt" \

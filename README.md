@@ -122,7 +122,7 @@ time of a sample from its run folder.
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
 | repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
 | cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
-| flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from three runs outside CI | 15 min |
+| flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
 
 `bash .ci/run` on a clean clone took 30.0 minutes of wall time and 124 minutes of CPU on 8 cores
 (`/usr/bin/time`), against 43.6 to 47.9 and 165 to 183 minutes before the substep bench was rebuilt.
