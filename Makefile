@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 calsweep crossed layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core dr1 dr2 dr3 fs255 noise calsweep crossed layout_gds layout layout_plot clean
 
 all: build
 
@@ -72,6 +72,17 @@ dr3: build
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim $(CONFIG) cmp --corner $$corner --samples 20 --at launch_delay=1e-9 || exit 1; \
 	done
+
+# tone at fs 255 at the pins, first analysed cycle against the last (DR8), recorded in doc/noise.rst
+FS255_OUT = build/fs255/$(CORNER)
+
+fs255: build
+	signoff sim $(CONFIG) top --corner $(CORNER) --at fs_code=255 -j 1 --out $(FS255_OUT)
+	$(PYTHON) benches/fs255_post.py $(FS255_OUT)/spec/top/$(CORNER)_fs_code_255*
+
+# output noise at a static code, an estimate from .noise
+noise:
+	signoff sim $(CONFIG) noise --corner $(CORNER)
 
 # trim search replayed over 20 mismatch samples at three corners, recorded in doc/verification.rst
 # the corners run one after another, each in its own folder; a corner with failed runs does not

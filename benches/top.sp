@@ -25,18 +25,19 @@ rclk CLKS CLK 50
 vclc CLCS 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclc CLCS CLK_CAL 50
 
-* reset, calibration enable, fs = 160
+* reset, calibration enable, fs pins from fs_code
 * reset held for the 0.5 us that the biases and the replica need from the logic's first fs
+.param fs_code=160
 vrst RST_N 0 PWL(0 0 500n 0 500.1n {vdd})
 vcal CAL_EN 0 {vdd}
-vfs7 FS7 0 {vdd}
-vfs6 FS6 0 0
-vfs5 FS5 0 {vdd}
-vfs4 FS4 0 0
-vfs3 FS3 0 0
-vfs2 FS2 0 0
-vfs1 FS1 0 0
-vfs0 FS0 0 0
+vfs7 FS7 0 {vdd*(floor(fs_code/128)-2*floor(fs_code/256))}
+vfs6 FS6 0 {vdd*(floor(fs_code/64)-2*floor(fs_code/128))}
+vfs5 FS5 0 {vdd*(floor(fs_code/32)-2*floor(fs_code/64))}
+vfs4 FS4 0 {vdd*(floor(fs_code/16)-2*floor(fs_code/32))}
+vfs3 FS3 0 {vdd*(floor(fs_code/8)-2*floor(fs_code/16))}
+vfs2 FS2 0 {vdd*(floor(fs_code/4)-2*floor(fs_code/8))}
+vfs1 FS1 0 {vdd*(floor(fs_code/2)-2*floor(fs_code/4))}
+vfs0 FS0 0 {vdd*(floor(fs_code/1)-2*floor(fs_code/2))}
 
 
 .include $ROOT/benches/dalsine_dut.inc

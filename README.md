@@ -75,6 +75,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
 `make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the core's CAL load for cells and branches 0, 1 and 7. `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (DR8, Output noise, Tone at FS = 255).
 `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
 
 Sign-off
@@ -92,7 +93,7 @@ Layout of the project
 | spice/ | one hand-written subcircuit a block, and dalsine_core.spice connecting them |
 | rtl/ | the logic in SystemVerilog, and the wrapper for ngspice's d_cosim |
 | benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit |
-| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing), the replayed trim search, the calibration sweep and the stimulus generators |
+| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing, the amplitude of a tone cycle), the replayed trim search, the calibration sweep and the stimulus generators |
 | tests/ | pytest tests, and their own inputs in tests/cases/ |
 | doc/ | block references, the design review, verification records, and a note for each design failure |
 | tools/ | the co-simulation build, the device count, the array layout script and its picture, the joining of the extracted fingers (with its extraction configuration), and the configuration of the crossed corners |
@@ -120,6 +121,7 @@ time of a sample from its run folder.
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
 | repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
 | cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
+| noise | dalsine_datapath at a static code with the retiming latches held open, output load | .noise from 1 kHz to 125 MHz, 3 operating points | | 14 s of wall time alone; no row uses it, CI does not run it | 2 min |
 
 `bash .ci/run` on a clean clone took 30.0 minutes of wall time and 124 minutes of CPU on 8 cores
 (`/usr/bin/time`), against 43.6 to 47.9 and 165 to 183 minutes before the substep bench was rebuilt.
