@@ -73,7 +73,7 @@ dr3: build
 		signoff sim $(CONFIG) cmp --corner $$corner --samples 20 --at launch_delay=1e-9 || exit 1; \
 	done
 
-# tone at fs 255 at the pins, first analysed cycle against the last (DR8), recorded in doc/noise.rst
+# tone at fs 255 at the pins, first analysed cycle against the last (DR8), recorded in doc/verification.rst
 FS255_OUT = build/fs255/$(CORNER)
 
 fs255: build

@@ -51,7 +51,7 @@ The architecture was reviewed before design work by readers who had only the req
      - FS handed back in the cycle that READY rose, so the first tone samples have the wrong amplitude.
      - low
      - FS is restored, then 8 cycles pass before READY rises.
-     - Search sequence in tests/test_logic_cosim.py. ``make fs255``: the top bench with FS = 255 at the pins, the first analysed cycle's amplitude within 0.1% of the last (Output noise, Tone at FS = 255).
+     - Search sequence in tests/test_logic_cosim.py. ``make fs255``: the top bench with FS = 255 at the pins, the first analysed cycle's amplitude within 0.1% of the last (Verification records, Tone at FS = 255).
    * - DR9
      - READY rose after a search ran off its range, with nothing reported.
      - low

@@ -100,6 +100,10 @@ noise lies between the two columns.
 
 At 20.5 MHz the density at code 128 is 154.7 dB below the full-scale sine's rms in 1 Hz.
 
+The terminations' share agrees with a hand figure. Each far-end node sees 25 ohm at low frequency,
+so the four resistors give 0.91 nV/√Hz differentially, or 10.2 µV over 125 MHz, and the pad and
+the line take a little off the top of the band.
+
 All 1,156 devices were read. Every transistor model in the array and the bias block (nfet_01v8
 and pfet_01v8) makes noise, and so do the divider's nfet_01v8_lvt switches. No generator was
 negative or not a number. The design holds no g5v0d10v5 device, whose thermal noise the kit gives

@@ -53,6 +53,46 @@ Late comparator enables (DR3)
 
 ``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. The precharge gate stays below 1 mV from 0.5 ns after the falling edge that starts the integration to the strobe at every corner, and the ranges of offset_na equal those with no launch delay within one search step (6.25 nA). The comparator row is met in both cases. The figures are in the comparator reference. After the comparator's dummy gained its REPSEL capacitors, ``make dr3`` gave a worst of 72, 84 and 122 nA at tt, slow_cold and fast_hot (72, 84 and 116 nA with no launch delay), and the precharge gate reached 1.08 mV in one slow_cold sample, against 0.45 mV at tt and 0.65 mV at fast_hot.
 
+Tone at FS = 255 (DR8)
+----------------------
+
+``make fs255`` runs the top bench at the corner given by ``CORNER`` with FS = 255 on its pins
+(``signoff sim signoff/dalsine.toml top --corner tt --at fs_code=255``; the bench parameter
+``fs_code`` is 160 by default) and then benches/fs255_post.py on its record. The search runs at
+FS = 160 whatever the pins say, so the array steps from 4 to 6.375 mA when the logic restores FS,
+8 cycles of CLK_CAL before READY. The post script takes the mean of the last quarter of each
+analysed sample, as the settled transfer does, and fits each cycle's samples by least squares to
+the design transfer of the same words with an offset. ``first_last_pct`` is the gain of the first
+cycle (samples 0 to 11) over that of the last (samples 244 to 255), less one, in percent. It must
+lie within ±0.1%. A sine fit over one cycle would not serve, because the 12.19 samples of a cycle
+fall on different phases from cycle to cycle, which moves a sine fit of the ideal tone by up to
+0.2%. ``full_scale_mv`` is the last cycle's gain, the far-end differential amplitude of a
+full-scale tone.
+
+.. list-table:: make fs255, extracted array, other blocks schematic, logic co-simulated, tt
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - first_last_pct
+     - 0.0015%
+   * - full_scale_mv
+     - 157.14 mV
+   * - Spread of the 21 cycles' gains about the last
+     - −0.0033% to +0.0025%
+   * - sfdr_db (sfdr_settled_db)
+     - 54.6 dB (61.3 dB)
+   * - power_mw
+     - 13.67 mW
+   * - ready_cycles
+     - 171
+
+The first cycle is within 0.0015% of the last, so the array has settled to the new full scale
+well before the tone is analysed. Two runs from the same commit, one of them by ``make fs255``,
+gave the same figures and took 1,339 and 1,471 s of ngspice time for 36,440 accepted time points.
+The full scale reaches 157.1 mV against 100.06 mV at FS = 160, a ratio of 1.570 where 255/160 is
+1.594. Cells 3 and 12 ended their search at code 7 and every other cell at code 8.
+
 Calibration over mismatch
 -------------------------
 

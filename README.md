@@ -75,7 +75,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
 `make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the core's CAL load for cells and branches 0, 1 and 7. `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
-`make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (DR8, Output noise, Tone at FS = 255).
+`make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (Verification records, Tone at FS = 255).
 `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
 
 Sign-off
