@@ -42,7 +42,7 @@ def raw_text(devices, total=None):
     values = generators(devices)
     if total is None:
         total = math.sqrt(sum(value ** 2 for value in devices.values()))
-    names = [f"v(onoise_total)"] + [f"v({name})" for name in values]
+    names = ["v(onoise_total)"] + [f"v({name})" for name in values]
     numbers = [total] + list(values.values())
     # ngspice lists the input-referred totals too, as currents
     names.append("i(inoise_total)")
