@@ -313,6 +313,7 @@ a reference of the sequence above.
    * - calen_low
      - CAL_EN low, ``logic_delay`` 1.5 ns
      - READY at edge 10, trims 8, CAL_ERR low, outputs 1.5 to 1.7 ns after their clock edge
+
 Verification
 ------------
 
