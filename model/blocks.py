@@ -65,6 +65,12 @@ def fine(seconds):
     return f"{seconds * 1e9:.3f}n"
 
 
+def _latch(prefix, level):
+    # the storage node follows the latch's input, its output is the inverse
+    high, low = ("{vdd}", "0") if level else ("0", "{vdd}")
+    return [f"v({prefix}s)={high}", f"v({prefix}q)={low}"]
+
+
 def path_sources():
     sequence = codes()
     launches = clock_rising_edges() + LAUNCH_DELAY
@@ -89,17 +95,18 @@ def path_sources():
             lines += pwl_source(f"V{prefix}{index}", f"{prefix}{index}", bits[index][1:].astype(int),
                                 launches[1], CLOCK_PERIOD, EDGE, initial=bits[index][0])
 
-    # the latches start as the first clock pulse writes them
+    # the latches are held at what the first clock pulse writes while the operating point is found:
+    # a hint alone (nodeset) let some mismatch samples start with every switch of a cell off
     first_below, first_selected, first_split = (bits[:, 0] for bits in (below, selected, split))
     nodes = []
     for cell in MOVING_CELLS:
         outb = not (first_below[cell] or first_selected[cell])
-        for latch, level in (("as", first_below[cell]), ("ms", first_selected[cell]), ("bs", outb)):
-            nodes.append(f"v(xsteer{cell}.{latch})={'{vdd}' if level else 0}")
+        for latch, level in (("a", first_below[cell]), ("m", first_selected[cell]), ("b", outb)):
+            nodes += _latch(f"xsteer{cell}.{latch}", level)
     for unit in range(SUBSTEPS):
-        nodes.append(f"v(xdivider.xu{unit}.fs)={'{vdd}' if first_split[unit] else 0}")
+        nodes += _latch(f"xdivider.xu{unit}.f", first_split[unit])
     for first in range(0, len(nodes), 4):
-        lines.append(".nodeset " + " ".join(nodes[first:first + 4]))
+        lines.append(".ic " + " ".join(nodes[first:first + 4]))
     return "\n".join(lines) + "\n"
 
 
