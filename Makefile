@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core logic dr1 dr2 dr3 fs255 noise calsweep crossed flow layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core logic dr1 dr2 dr3 fs255 fs_sweep noise calsweep crossed flow layout_gds layout layout_plot clean
 
 all: build
 
@@ -83,6 +83,13 @@ FS255_OUT = build/fs255/$(CORNER)
 fs255: build
 	signoff sim $(CONFIG) top --corner $(CORNER) --at fs_code=255 -j 1 --out $(FS255_OUT)
 	$(PYTHON) benches/fs255_post.py $(FS255_OUT)/spec/top/$(CORNER)_fs_code_255*
+
+# the model with fs 128, 160, 200 and 255 at the pins after the search at fs 160, 20 mismatch samples
+# at one corner (slow_cold by default), recorded in doc/model.rst
+FS_SWEEP_CORNER ?= slow_cold
+
+fs_sweep: build
+	signoff sim $(CONFIG) model --corner $(FS_SWEEP_CORNER) --samples 20 --at fs=128,160,200,255 --out build/fs_sweep
 
 # output noise at a static code, an estimate from .noise
 noise:

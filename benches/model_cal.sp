@@ -1,9 +1,19 @@
-model cal testbench: cells at the untrimmed code and each trim bit, replica branches at fs 160
+model cal testbench: cells at the untrimmed code and each trim bit, replica branches
 
-* supply, reference, bias at fs 160
+* supply, reference, bias
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
+* fs pins from fs_code
+.param fs_code=160
+vfs7 FSI7 0 {vdd*(floor(fs_code/128)-2*floor(fs_code/256))}
+vfs6 FSI6 0 {vdd*(floor(fs_code/64)-2*floor(fs_code/128))}
+vfs5 FSI5 0 {vdd*(floor(fs_code/32)-2*floor(fs_code/64))}
+vfs4 FSI4 0 {vdd*(floor(fs_code/16)-2*floor(fs_code/32))}
+vfs3 FSI3 0 {vdd*(floor(fs_code/8)-2*floor(fs_code/16))}
+vfs2 FSI2 0 {vdd*(floor(fs_code/4)-2*floor(fs_code/8))}
+vfs1 FSI1 0 {vdd*(floor(fs_code/2)-2*floor(fs_code/4))}
+vfs0 FSI0 0 {vdd*(floor(fs_code/1)-2*floor(fs_code/2))}
+xbias VDD 0 IREF FSI7 FSI6 FSI5 FSI4 FSI3 FSI2 FSI1 FSI0 VBN VBC VPRE dalsine_bias
 
 * state s sets trim code 0, 1, 2, 4, 8, 8, 8, 8 in every cell and selects replica branch s; the cells
 * share only gate nodes, so one operating point a state gives all sixteen currents

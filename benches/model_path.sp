@@ -1,13 +1,23 @@
-model path testbench: cells 0 to 7 steered through words that cross segment boundaries, fs 160
+model path testbench: cells 0 to 7 steered through words that cross segment boundaries
 
 .include $ROOT/benches/model_codes.inc
 * the steering instances of cells 0 to 7, written from the core's netlist into the run folder
 .include model_steering.inc
 
-* supply, reference, bias at fs 160, clock through 50 ohm
+* supply, reference, bias, clock through 50 ohm
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
+* fs pins from fs_code
+.param fs_code=160
+vfs7 FSI7 0 {vdd*(floor(fs_code/128)-2*floor(fs_code/256))}
+vfs6 FSI6 0 {vdd*(floor(fs_code/64)-2*floor(fs_code/128))}
+vfs5 FSI5 0 {vdd*(floor(fs_code/32)-2*floor(fs_code/64))}
+vfs4 FSI4 0 {vdd*(floor(fs_code/16)-2*floor(fs_code/32))}
+vfs3 FSI3 0 {vdd*(floor(fs_code/8)-2*floor(fs_code/16))}
+vfs2 FSI2 0 {vdd*(floor(fs_code/4)-2*floor(fs_code/8))}
+vfs1 FSI1 0 {vdd*(floor(fs_code/2)-2*floor(fs_code/4))}
+vfs0 FSI0 0 {vdd*(floor(fs_code/1)-2*floor(fs_code/2))}
+xbias VDD 0 IREF FSI7 FSI6 FSI5 FSI4 FSI3 FSI2 FSI1 FSI0 VBN VBC VPRE dalsine_bias
 rclk CLKS CLK 50
 rclc CLK_CAL 0 50
 xclock VDD 0 CLK CLK_CAL CKD CKC CKR CKRB dalsine_clock

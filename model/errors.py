@@ -28,7 +28,7 @@ MIN_STEP = 1e-3
 @dataclass(frozen=True)
 class Blocks:
     """Parameters of one run, every one from its block decks."""
-    cells: np.ndarray            # cal-path current of cell i at trim code c, shape (16, 16)
+    cells: np.ndarray            # cal-path current of cell i at trim code c at fs 160, shape (16, 16)
     branches: np.ndarray         # replica branch currents into cal at vpre
     trip: float                  # comparator trip point against its replica, signed
     mid_ratio: np.ndarray        # a cell's current on mid over its current on out or outb
@@ -40,6 +40,7 @@ class Blocks:
     delay: dict                  # linear delay by direction, seconds
     area: dict                   # transient area per boundary crossed by direction, volt-seconds
     unit_area: dict              # transient area per divider unit moved to out, by direction
+    output_cells: np.ndarray = None  # the same at the pins' fs, where it is not 160
 
 
 # cal deck
@@ -199,7 +200,7 @@ def fit_crossings(steps, areas, words, mid_voltage, resistance):
 # the tone
 def output_currents(blocks_, codes, words):
     """I_OUT and I_OUTB of each word with the trimmed cells, the split and the switch compliance."""
-    on_out = blocks_.cells[np.arange(CELLS), codes]
+    on_out = playing(blocks_)[np.arange(CELLS), codes]
     on_mid = on_out * blocks_.mid_ratio
     segment, substep = np.divmod(np.asarray(words), SUBSTEPS)
     share = blocks_.split[substep]
@@ -251,9 +252,20 @@ def tone_record(blocks_, codes, dynamic=True, mid_term=True):
     return np.concatenate(record)
 
 
+def playing(blocks_):
+    return blocks_.cells if blocks_.output_cells is None else blocks_.output_cells
+
+
+def signed_step_errors(currents):
+    currents = np.asarray(currents, dtype=float)
+    return currents / currents.sum() / transfer.design_steps() - 1
+
+
 def figures(blocks_):
+    """Figures of one run, with each step's signed error before and after the replayed search."""
     result = search.replay(blocks_.cells, blocks_.branches, blocks_.trip)
-    errors = search.step_errors(blocks_.cells[np.arange(CELLS), result.codes])
+    trimmed = playing(blocks_)[np.arange(CELLS), result.codes]
+    errors = search.step_errors(trimmed)
     worst = float(errors.max())
 
     record = tone_record(blocks_, result.codes)
@@ -278,23 +290,27 @@ def figures(blocks_):
         "compliance_pct_v": 100 * blocks_.compliance,
         "resistance_ohm": blocks_.resistance,
     }
-    untrimmed = search.step_errors(blocks_.cells[:, blocks.CENTRE_CODE])
-    values["untrimmed_error_pct"] = 100 * float(untrimmed.max())
+    untrimmed = playing(blocks_)[:, blocks.CENTRE_CODE]
+    values["untrimmed_error_pct"] = 100 * float(search.step_errors(untrimmed).max())
     for cell, code in enumerate(result.codes):
         values[f"code_{cell}"] = int(code)
-    return values, errors, untrimmed
+    return values, signed_step_errors(trimmed), signed_step_errors(untrimmed)
 
 
 def read_blocks(folder, log_text):
     folder = Path(folder)
     cells, branches = cal_currents(read_table(folder / "model_cal.txt", CAL_COLUMNS))
     trip = comparator_trip(log_text)
+    output_cells = None
+    if (folder / "model_cal_fs.txt").exists():
+        output_cells, _ = cal_currents(read_table(folder / "model_cal_fs.txt", CAL_COLUMNS))
 
     table = read_table(folder / "model_path.txt", PATH_COLUMNS)
     if table["time"][-1] < blocks.STOP_TIME - 1e-12:
         raise RecordError(f"path record stops at {table['time'][-1]:.6g} s, before {blocks.STOP_TIME:.6g} s")
-    mid_ratio, compliance, split, mid_level, resistance = path_parameters(word_levels(table), cells)
+    mid_ratio, compliance, split, mid_level, resistance = path_parameters(
+        word_levels(table), cells if output_cells is None else output_cells)
     delay, area, unit_area, capacitance = crossing_terms(table, resistance)
     return Blocks(cells=cells, branches=branches, trip=trip, mid_ratio=mid_ratio, compliance=compliance,
                   split=split, mid_level=mid_level, mid_capacitance=capacitance, resistance=resistance,
-                  delay=delay, area=area, unit_area=unit_area)
+                  delay=delay, area=area, unit_area=unit_area, output_cells=output_cells)

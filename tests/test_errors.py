@@ -119,9 +119,11 @@ def test_a_cell_off_by_more_than_the_trim_range_fails_the_step_row():
     bad = ideal_blocks()
     cells = bad.cells.copy()
     cells[0] *= 0.90
-    values, step_errors, _ = errors.figures(replace(bad, cells=cells))
+    values, step_errors, untrimmed = errors.figures(replace(bad, cells=cells))
     assert values["steps_ok"] == 0 and values["cal_err"] == 1
-    assert values["worst_step"] == 0 and step_errors[0] > errors.STEP_LIMIT
+    # cell 0 ends at code 15, 7% over its own 10% low, and the rest take up its share
+    assert values["worst_step"] == 0 and step_errors[0] < -errors.STEP_LIMIT
+    assert untrimmed[0] == pytest.approx(0.90 / (1 - 0.1 * transfer.design_steps()[0]) - 1)
 
 
 @pytest.mark.parametrize("first, second", [(0, 15), (15, 0)])
@@ -131,8 +133,7 @@ def test_the_worst_step_is_the_larger_error_in_either_order(first, second):
     cells[first] *= 1.004
     cells[second] *= 0.985
     values, step_errors, _ = errors.figures(replace(blocks_, cells=cells, trip=0.0))
-    assert values["worst_step"] == int(np.argmax(step_errors))
-    assert step_errors[second] > step_errors[first]
+    assert values["worst_step"] == second == int(np.argmax(np.abs(step_errors)))
 
 
 # block results
