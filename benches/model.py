@@ -64,12 +64,13 @@ def simulate(folder, full_scale=160):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="error model")
-    parser.add_argument("--fs", type=int, default=int(os.environ.get("SIGNOFF_FS", "160")),
+    parser.add_argument("--fs", type=float, default=float(os.environ.get("SIGNOFF_FS", "160")),
                         help="full-scale code at the pins (default $SIGNOFF_FS, else 160)")
     options = parser.parse_args(argv)
-    if not 1 <= options.fs <= 255:
-        print(f"model: fs code {options.fs} outside 1 to 255", file=sys.stderr)
+    if options.fs != int(options.fs) or not 1 <= options.fs <= 255:
+        print(f"model: fs code {options.fs} is not a whole number from 1 to 255", file=sys.stderr)
         return 1
+    options.fs = int(options.fs)
 
     try:
         folder = Path(run_folder())

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work by readers who had only the requirements and the architecture, and who worked concrete cases through it. Each fault they showed is listed here with its fix and with the test or run that covers it. Where that test comes with a later part, the row says so.
+The architecture was reviewed before design work by readers who had only the requirements and the architecture, and who worked concrete cases through it. Each fault they showed is listed here with its fix and with the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ The architecture was reviewed before design work by readers who had only the req
    * - DR6
      - The charge on MID between segments lowers SFDR by 1.3 to 3.8 dB against a static model.
      - medium
-     - MID capacitance kept under 300 fF (about 344 fF at tt after the change, over the budget; design note "Transient at every segment boundary"), and the model takes the MID term from a divider block run.
-     - Comes with the model: divider and steer blocks playing the tone at typical, against the model with and without the term.
+     - MID capacitance kept under 300 fF (about 344 fF at tt after the change, over the budget; design note "Transient at every segment boundary"), and the model takes MID's charge from the divider and steering cells playing tone steps in its path deck.
+     - ``signoff sim signoff/dalsine.toml model`` at the three corners: the model with and without MID's charge gives 59.5 and 61.6 dB at tt, 57.1 and 57.7 dB at slow_cold, 59.7 and 62.5 dB at fast_hot (Error model, Figures). The top bench gives 54.8, 52.3 and 55.9 dB, so the model still reads 3.8 to 4.8 dB high (design note "Model against the transistors").
    * - DR7
      - Steps at plus and minus 1.48% antisymmetric about mid-scale meet the 1.5% row and give 44.3 dB.
      - low
@@ -105,13 +105,13 @@ The circuit as first landed was read block by block against its CI records, and 
    * - N1
      - CI does not fit a 2-core machine once the model, the flow and four faults are added.
      - high
-     - A ledger per bench (top at most 37,000 time points, substep 5, cmp 0.25, shape 0.17 and model 0.5 CPU minutes a run), faults aimed at short rows.
+     - A ledger per bench (top at most 37,000 time points, substep 5, cmp 0.25, shape 0.17 and model 0.5 CPU minutes a run), faults aimed at short rows. The model takes 0.78 CPU minutes a run (design note "Model over its time ledger").
      - CPU time of every bench and of the whole CI in the README.
    * - N2
      - A crossing term applied once a transition cannot make the model agree, since the tone crosses 2.4 boundaries a sample.
      - high
      - The crossing bench plays the tone's own word steps and gives an area per boundary crossed, for each direction.
-     - The crossing bench; the model comes with a later part.
+     - The crossing bench at three corners; the model applies a delay and an area a boundary by direction, with an area a divider unit moved and MID's charge, fitted to its path deck's steps (Error model).
    * - N3
      - The trim range did not close at the first tolerances: cell-to-replica drift, shape, mismatch and the comparator took 7.9% of a 7.5% range.
      - high
@@ -126,7 +126,7 @@ The circuit as first landed was read block by block against its CI records, and 
      - A fault in the drawn array's SPICE cannot move a model figure once the benches simulate its extraction.
      - medium
      - Circuit faults go into blocks that stay schematic.
-     - The planted faults in signoff/dalsine.toml and signoff/dalsine_array.toml.
+     - The planted faults in signoff/dalsine.toml and signoff/dalsine_array.toml; tests/faults/replica_branch_width.patch narrows replica branch 0's source by 3%, which the model's step_error row catches (3.72% at cell 0, slow_cold).
 
 Review of the changed architecture
 ----------------------------------
