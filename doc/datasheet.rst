@@ -232,7 +232,44 @@ The drawn array (Cells and bias reference, Layout):
 FS range
 --------
 
-.. include:: fs_range.inc
+The search always runs at 4 mA, and the trims it finds hold every step within 1.5% over FS = 128 to
+255 at the pins, in 20 of 20 mismatch runs at slow_cold each (model, ``make fs_sweep``; Error model,
+FS range). The full scale follows FS with the bias's FS mirror: 157.1 mV at the far end with FS = 255
+against 100.1 mV with 160, 1.570 times where 255/160 is 1.594 (top bench at tt, ``make fs255``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - FS at the pins
+     - 128 (3.2 mA)
+     - 160 (4 mA)
+     - 200 (5 mA)
+     - 255 (6.375 mA)
+   * - runs with every step within 1.5%
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+     - 20 of 20
+   * - worst step error after trim
+     - 1.46%
+     - 1.44%
+     - 1.42%
+     - 1.38%
+   * - within 0.75%
+     - 8 of 20
+     - 8 of 20
+     - 9 of 20
+     - 6 of 20
+   * - SFDR, worst of 20
+     - 52.8 dB
+     - 52.6 dB
+     - 52.1 dB
+     - 52.3 dB
+   * - SFDR without mismatch
+     - 57.0 dB
+     - 57.1 dB
+     - 57.3 dB
+     - 57.1 dB
 
 Logic
 -----

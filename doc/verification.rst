@@ -556,3 +556,38 @@ same commit but with the sample clock running 50 cycles at the start, gave the s
 power, with 36,765 to 38,922 accepted time points; the ten-cycle start brought the points to 35,098
 to 36,986 in CI.
 
+
+Error model against the top bench
+---------------------------------
+
+The error model without mismatch (``signoff sim signoff/dalsine.toml model --corner CORNER``, run on
+the commit that added the model, the drawn array's extraction and every other block schematic)
+stands beside the top bench's figures from CI's run of commit 7499579, whose circuit is the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model SFDR
+     - Model, levels alone
+     - Top bench SFDR
+     - Top bench, settled transfer
+   * - tt
+     - 59.5 dB
+     - 62.5 dB
+     - 54.8 dB
+     - 61.5 dB
+   * - slow_cold
+     - 57.1 dB
+     - 62.5 dB
+     - 52.3 dB
+     - 61.5 dB
+   * - fast_hot
+     - 59.7 dB
+     - 62.5 dB
+     - 55.9 dB
+     - 61.5 dB
+
+The static parts agree within 1 dB and the whole tone is 3.8 to 4.8 dB apart, against the goal of
+3 dB at tt and the plan's aim of 1 dB (design note "Model against the transistors"). The model's
+own figures over mismatch are in its reference (Error model, Figures).

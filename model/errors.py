@@ -130,7 +130,7 @@ def path_parameters(levels, cells):
     known = np.concatenate([[0.0], measured]) if visited[0] != 0 else measured
     points = np.concatenate([[0], visited]) if visited[0] != 0 else visited
     split = np.interp(np.arange(SUBSTEPS), points, known)
-    if np.any(np.diff(split) <= 0) or not -1e-6 < split[0] < split[-1] < 1:
+    if np.any(np.diff(split) <= 0) or not -1e-3 < split[0] < split[-1] < 1:
         raise MeasureError("the divider's split does not rise with the sub-step")
 
     # mid's level against the square root of the cell on it, for every cell

@@ -21,8 +21,10 @@ The figures below come from CI's whole `signoff run` on a clean clone (`make che
 changed documents only. The array is drawn, and every bench that holds it simulates its
 extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
 wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
-20 mismatch samples at each corner, and the worst sample is given. The error model is not built
-yet.
+20 mismatch samples at each corner, and the worst sample is given. The model rows come from the
+error model of block runs at each corner over 20 mismatch samples (Error model), the logic's rows
+from its testbench and the stock OpenROAD flow (Logic). The full table, with the noise estimate and
+the curves, is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
@@ -33,6 +35,12 @@ yet.
 | Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.028 | | substep |
 | Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
 | Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.56% | 1.77% | 1.98% | shape |
+| SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 55.5 dB | 52.6 dB | 56.0 dB | model |
+| SFDR without mismatch (model) | ≥ 45 dB at tt | 59.5 dB | 57.1 dB | 59.7 dB | model |
+| Model against the transistors, SFDR | ≤ 3 dB at tt | 4.7 dB, not met | 4.8 dB | 3.8 dB | model, top |
+| Runs with every step within 1.5% after trim (model) | ≥ 19 of 20 at slow_cold | 20 of 20 | 20 of 20 | 20 of 20 | model |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| Flow violations, worst setup and hold slack (slow and fast Liberty, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 0.142 ns, 0.106 ns | | | flow |
 | Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
 | CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
 
@@ -60,6 +68,12 @@ balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`signoff 
 extracted array, Replica and
 comparator reference, Verification).
 
+The error model reads 3.8 to 4.8 dB above the top bench on the tone. Its levels alone agree within
+1 dB with the top bench's settled transfer, but the transient of each sample holds about 0.6 mV·ns
+rms that its crossing terms do not carry, so the goal of 3 dB at tt is on the pending list with
+three recorded attempts (design note "Model against the transistors"). Its worst SFDR over mismatch
+is therefore optimistic by about that much.
+
 ![tone at typical](doc/top_tt.png)
 
 ![tone at slow_cold](doc/top_slow_cold.png)
@@ -77,7 +91,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
 `make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the core's CAL load for cells and branches 0, 1 and 7. `make logic` runs the logic's testbench and its reset test in Icarus (Logic, Verification). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
 `make flow` runs the logic through the stock OpenROAD flow for sky130hd in build/flow and prints the flow bench's figures: violations, and the worst setup and hold slack at the slow and fast corners with a 5% derate (Logic, Flow).
 `make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (Verification records, Tone at FS = 255).
-`make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
+`make fs_sweep` runs the error model at slow_cold over 20 mismatch samples with FS = 128, 160, 200 and 255 at the pins (Error model, FS range). `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
 
 Sign-off
 --------
@@ -94,9 +108,9 @@ Layout of the project
 | spice/ | one hand-written subcircuit a block, and dalsine_core.spice connecting them |
 | rtl/ | the logic in SystemVerilog, and the wrapper for ngspice's d_cosim |
 | benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit |
-| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing, the amplitude of a tone cycle), the replayed trim search, the calibration sweep and the stimulus generators |
+| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing, the amplitude of a tone cycle), the replayed trim search, the calibration sweep, the error model with its block decks' generator, and the stimulus generators |
 | tests/ | pytest tests, and their own inputs in tests/cases/ |
-| doc/ | block references, the design review, verification records, and a note for each design failure |
+| doc/ | the datasheet, block references, the error model, the design review, verification records, and a note for each design failure |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow, its run script and the script that times each corner alone |
 | tools/ | the co-simulation build, the device count, the array layout script and its picture, the joining of the extracted fingers (with its extraction configuration), and the configuration of the crossed corners |
 
