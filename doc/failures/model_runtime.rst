@@ -3,7 +3,7 @@ Model over its time ledger
 
 The plan gives the error model 30 s of CPU a run, so that CI's 61 model runs and a fault that reruns
 20 of them fit a machine of 2 cores within CI's 120 minutes. A run takes 46.5 s alone at slow_cold
-without mismatch (4 s cal deck, about 10 s comparator, about 30 s path deck).
+without mismatch (3 s cal deck, about 12 s comparator, 31 s path deck).
 
 The first path deck held all sixteen steering cells, the replica and the DC states in one circuit.
 Its netlist expansion alone took 20 to 28 s, growing faster than its device count: without the
