@@ -94,9 +94,9 @@ Results
 Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low). "Extracted" marks a bench that holds the drawn array's extraction with every
 other block as schematic with estimated wire loads; "schematic" one without the array; "model" the
-error model of its block runs (Error model). The transistor figures come from CI's ``signoff run`` of
-commit 7499579, whose circuit the later commits did not change; the model figures from
-``signoff sim signoff/dalsine.toml model`` at each corner with 20 mismatch samples.
+error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit b5df7e7, the model's with 20
+mismatch samples at each corner, except the noise estimate, the FS range and the flow's area and
+power, which name their own runs.
 
 .. list-table::
    :header-rows: 1

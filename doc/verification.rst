@@ -560,9 +560,9 @@ to 36,986 in CI.
 Error model against the top bench
 ---------------------------------
 
-The error model without mismatch (``signoff sim signoff/dalsine.toml model --corner CORNER``, run on
-the commit that added the model, the drawn array's extraction and every other block schematic)
-stands beside the top bench's figures from CI's run of commit 7499579, whose circuit is the same.
+The error model without mismatch stands beside the top bench, both from CI's ``signoff run`` on a
+clean clone of commit b5df7e7, with the drawn array's extraction and every other block schematic.
+The same model figures came from ``signoff sim signoff/dalsine.toml model`` at each corner before.
 
 .. list-table::
    :header-rows: 1

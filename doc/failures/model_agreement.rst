@@ -2,7 +2,7 @@ Model against the transistors
 =============================
 
 Without mismatch the error model gives 59.5, 57.1 and 59.7 dB at tt, slow_cold and fast_hot, where
-the top bench gives 54.8, 52.3 and 55.9 dB (CI's run of commit 7499579). The specification asks for
+the top bench gives 54.8, 52.3 and 55.9 dB (CI's run of commit b5df7e7). The specification asks for
 3 dB at tt, and the plan aims at 1 dB. The static part agrees within 1 dB: the model's levels alone
 give 62.5 dB and the top bench's settled transfer 61.5 dB. What the model misses lies in the
 transient of each sample.

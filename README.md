@@ -17,8 +17,8 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone (`make check`); later commits
-changed documents only. The array is drawn, and every bench that holds it simulates its
+The figures below come from CI's whole `signoff run` on a clean clone of commit b5df7e7 (`make check`);
+later commits changed documents only. The array is drawn, and every bench that holds it simulates its
 extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
 wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
 20 mismatch samples at each corner, and the worst sample is given. The model rows come from the
@@ -120,38 +120,36 @@ Simulation cost
 The whole circuit (dalsine_core) holds 1167 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
 capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
-own statistics (`rusage all`) from CI's run of `signoff run` on a clean clone, on this project's
-machine with 8 cores, where the three top runs, the three step runs, the substep run and the cmp
-samples ran at once. The cmp and shape decks print no statistics, so their column gives the wall
-time of a sample from its run folder.
+own statistics (`rusage all`) from CI's run of `signoff run` on a clean clone of commit b5df7e7, on
+this project's machine with 8 cores, where eight simulations ran at once. The cmp and shape decks
+print no statistics, so their column gives the wall time of a sample from its run folder.
 
 | Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
 |---|---|---|---|---|---|
-| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,865 to 36,902 | 25.1 to 25.7 min | 75 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,127 to 8,958 | 5.4 to 5.8 min | 25 min |
-| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 6,333 | 3.3 min | 15 min |
+| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,865 to 36,902 | 29.2 to 30.7 min | 75 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,127 to 8,958 | 7.7 to 8.1 min | 25 min |
+| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 6,333 | 3.7 min | 15 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 22 s a sample (31 s at most) | 2 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
+| model | a cal deck (bias, extracted array, replica), the cmp bench and a path deck (bias, clock block, extracted array, steering cells 0 to 7, divider, load) in one ngspice process | 8 DC states, 6 comparisons, a 119 ns transient | about 2,000 | 58 s a run (41 to 77 s); 46.5 s alone | 4 min |
+| logic | the RTL in Icarus with a behavioural analog side, and the reset test | six runs from reset, the 256 words and 92 reset points | | under 0.5 s alone | 1 min |
+| flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
 | repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
 | cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
-| logic | the RTL in Icarus with a behavioural analog side, and the reset test | six runs from reset, the 256 words and 92 reset points | | under 0.5 s alone | 1 min |
-| flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
 | noise | dalsine_datapath at a static code with the retiming latches held open, output load | .noise from 1 kHz to 125 MHz, 3 operating points | | 14 s of wall time alone; no row uses it, CI does not run it | 2 min |
 
-`bash .ci/run` on a clean clone took 30.0 minutes of wall time and 124 minutes of CPU on 8 cores
-(`/usr/bin/time`), against 43.6 to 47.9 and 165 to 183 minutes before the substep bench was rebuilt.
-Those times and the time points above come from the run before the steering cells became one
-subcircuit of the core, which left every simulated netlist as it was. The run after it gave the same
-figures in 32.5 minutes of wall time and 119 minutes of CPU, with another CI run sharing the machine
-for most of it.
-The plan's ledger is held for the top bench's time points, the substep bench (3.3 CPU minutes in CI,
-2.9 alone, against 5), the cmp samples and the shape row. The top bench took 25.1 to 25.7 CPU
-minutes in CI against about 35 in the CI run before the rebuild, but that comes from a lighter
-machine: run side by side on this machine, the first landing and the rebuilt circuit took 26.3 and
-27.4 minutes, so the quarter less that the ledger asks of the circuit is not held (design note "Top
-bench over its time limit").
+`bash .ci/run` on that clean clone took 41.9 minutes of wall time and 231 minutes of CPU on 8 cores
+(`/usr/bin/time`), against 30.0 and 124 minutes before the model, the logic's benches and the flow.
+The model runs 61 times for its rows and 20 more for the replica-width fault. Eight simulations at
+once make each one slower on this machine: the top runs took 29.2 to 30.7 CPU minutes here against
+25.1 to 25.7 in the CI run before, with the same time points.
+
+The plan's ledger is held for the top bench's time points, the substep bench, the cmp samples and
+the shape row. It is missed for the model, 46.5 s a run alone against 30 s (design note "Model over
+its time ledger"), and for the top bench's CPU time, which the rebuilt circuit did not cut by a
+quarter (design note "Top bench over its time limit").
 
 Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
