@@ -143,6 +143,10 @@ print no statistics, so their column gives the wall time of a sample from its ru
 
 `bash .ci/run` on that clean clone took 41.9 minutes of wall time and 231 minutes of CPU on 8 cores
 (`/usr/bin/time`), against 30.0 and 124 minutes before the model, the logic's benches and the flow.
+Run again on a clean clone of commit cf9e0fe, which changed documents only, with the whole run held
+to two cores (`taskset -c 0,1`, which signoff takes as its core count), CI passed in 115.6 minutes of
+wall time and 212 minutes of CPU. That is within the 120 minutes that a 2-core machine is allowed,
+with little margin, and the 30 minutes that CI aims at on 8 cores are missed.
 The model runs 61 times for its rows and 20 more for the replica-width fault. Eight simulations at
 once make each one slower on this machine: the top runs took 29.2 to 30.7 CPU minutes here against
 25.1 to 25.7 in the CI run before, with the same time points.
