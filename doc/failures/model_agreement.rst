@@ -12,16 +12,17 @@ First attempt: delay and area a boundary
 
 The plan gives the model a delay and an area for every segment boundary crossed, each by direction.
 The path deck first steered cells 0, 1 and 5 to 10 through the tone's own steps between segments 5
-and 10 (85, 127, 169 and back). Every step there is about 47 mV, so the delay and the boundary term
+and 10 (85, 127, 169 and back), run with ngspice on the slow_cold corner's netlist without mismatch
+(model, extracted array). Every step there is about 47 mV, so the delay and the boundary term
 could only be told apart by two steps against three, and the fit gave −3.0 and +2.0 mV·ns a
 boundary, rising and falling, with 43.9 dB at slow_cold. The crossing bench's own fit over 24 tone
-steps at slow_cold gives +0.20 and −0.05 mV·ns, but leaves 1.07 and 0.66 mV·ns rms per step that
+steps (``signoff sim signoff/dalsine.toml crossing --corner slow_cold``, extracted array) gives +0.20 and −0.05 mV·ns, but leaves 1.07 and 0.66 mV·ns rms per step that
 neither term explains, and with its terms the model gives 59.0 dB against the top bench's 52.3 dB.
 
 Second attempt: divider units and MID's charge
 ----------------------------------------------
 
-Fitted to the crossing bench's 24 steps, the sub-step change (divider units moved between OUT and
+Fitted to the same crossing bench run's 24 steps, the sub-step change (divider units moved between OUT and
 OUTB) took the residual from 1.07 to 0.83 mV·ns rising and from 0.66 to 0.56 falling, and MID's
 charge, C·R·ΔV_MID·(2m'/16 − 1), to 0.74 and 0.38. Both terms went into the model, fitted to 17
 steps of cells 0 to 7 chosen so that the terms are not collinear, with MID's charge taken from the
@@ -31,7 +32,7 @@ Third attempt: the top bench's own transient
 --------------------------------------------
 
 To see what the model's form can reach, the same terms were fitted to the 256 analysed samples of
-the top bench's record at slow_cold. The residual fell from 0.97 mV·ns rms with delay and boundary
+the top bench's record at slow_cold from CI's run of commit b5df7e7 (extracted array). The residual fell from 0.97 mV·ns rms with delay and boundary
 terms to 0.57 with the units and MID's charge (C of 604 fF, against 305 fF from the path deck).
 With those fitted terms in place of the path deck's, the model gives 55.4 dB against the record's
 52.3 dB: 3.1 dB apart, with every parameter taken from the transistors' own tone.
