@@ -18,26 +18,39 @@ xu13 VDD VSS MID L13 CKR CKRB OUT OUTB dalsine_divider_unit
 xu14 VDD VSS MID L14 CKR CKRB OUT OUTB dalsine_divider_unit
 xu15 VDD VSS MID L15 CKR CKRB OUT OUTB dalsine_divider_unit
 
+* the units sit in one isolated p-well tied to mid, so their threshold carries no body effect and mid
+* stays high enough for the selected cell's mid switch to saturate
+* the well's junction to the deep n-well at vdd loads mid: 150 um2 and 50 um of edge at the kit's
+* 0.38 ff/um2, reverse biased; given as a capacitor because the kit's diode model for it stopped the
+* transient at fast_hot (time step too small)
+cwell MID VDD 45f
+
 .ends dalsine_divider
 
 .subckt dalsine_divider_unit VDD VSS MID L CKR CKRB OUT OUTB
 
-* retiming latch, as in the steering cell
+* select and its complement, both settled before the latch opens
+xi1 LB L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum
+xi2 LB L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x
+
+* retiming latch written on both sides, so fs and fq move together and go and gb are one stage from them
 xw1 L CKR fS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum pass gate
 xw2 L CKRB fS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
-xq1 fQ fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; low threshold, as in the steering cell
-xq2 fQ fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as q1
+xw3 LB CKR fQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as w1
+xw4 LB CKRB fQ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as w2
+xq1 fQ fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, helps the write
+xq2 fQ fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum
 xk1 fS fQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper, loses to the pass gate at ss and 0 c
 xk2 fS fQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
 
-* low-crossing drivers
-xdop GO fQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; strong pull-up, fast turn-on
-xdon GO fQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; half the pull-up, slow turn-off
-xdbp GB fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; half of dop, since gb moves a stage ahead of go
-xdbn GB fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; half the pull-up, slow turn-off
+* low-crossing drivers, equal on both sides: early strong pull-up, late weak pull-down
+xdop GO fQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad={1.5*0.29} as={1.5*0.29} pd={2*1.5+0.58} ps={2*1.5+0.58} ; low threshold: turns on early in fq's fall and off late in its rise
+xdon GO fQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; long, for a late turn-off
+xdbp GB fS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad={1.5*0.29} as={1.5*0.29} pd={2*1.5+0.58} ps={2*1.5+0.58} ; as dop
+xdbn GB fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as don
 
 * unit switches, 24 ua at the largest step
-xso OUT GO MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; low vt lifts mid to about 0.94 v for the mid switch; l = 0.5 keeps the split from following out - outb
-xsb OUTB GB MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; as so
+xso OUT GO MID MID sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; low vt and the body at mid keep mid high; at l = 0.3 the split follows out - outb by under 0.05 sub-step
+xsb OUTB GB MID MID sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; as so
 
 .ends dalsine_divider_unit

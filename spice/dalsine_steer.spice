@@ -30,7 +30,7 @@ xbk1 bS bQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.
 xbk2 bS bQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as ak2
 
 * low-crossing drivers: strong pull-up, weak pull-down, so a pair crosses high and the cell never opens
-xdop GOUT aQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; wsw/8, about 60 ps rise into the switch gate
+xdop GOUT aQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp} l=0.15 ad={wdp*0.29} as={wdp*0.29} pd={2*wdp+0.58} ps={2*wdp+0.58} ; sized in the core for a fast edge into the switch gate
 xdon GOUT aQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; a quarter of the pull-up, slow fall
 xdmp GMID mQ VDD VDD sky130_fd_pr__pfet_01v8 w={wdp*wmid/wsw} l=0.15 ad={wdp*wmid/wsw*0.29} as={wdp*wmid/wsw*0.29} pd={2*wdp*wmid/wsw+0.58} ps={2*wdp*wmid/wsw+0.58} ; scaled with the mid switch for the same edge
 xdmn GMID mQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn*wmid/wsw} l=0.15 ad={wdn*wmid/wsw*0.29} as={wdn*wmid/wsw*0.29} pd={2*wdn*wmid/wsw+0.58} ps={2*wdn*wmid/wsw+0.58} ; as dmp
@@ -39,10 +39,10 @@ xdbc DP CALSEL VDD VDD sky130_fd_pr__pfet_01v8 w={2*wdp} l=0.15 ad={2*wdp*0.29} 
 xdbn GOUTB bQ VSS VSS sky130_fd_pr__nfet_01v8 w={wdn} l=0.15 ad={wdn*0.29} as={wdn*0.29} pd={2*wdn+0.58} ps={2*wdn+0.58} ; as don, so the three switches turn off together
 xdbd GOUTB CALSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, static
 
-* switches; gates at vdd when on, so x sits near vdd - 0.85 v whichever switch carries the cell
-xso OUT GOUT X VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58} ; 10 ua/um, saturated with the gate at vdd
+* switches; gates at vdd when on, so x sits one vgs below vdd whichever switch carries the cell
+xso OUT GOUT X VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58} ; narrow, at the core's current density, so x sits low enough for the mid switch to saturate
 xsb OUTB GOUTB X VSS sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 ad={wsw*0.29} as={wsw*0.29} pd={2*wsw+0.58} ps={2*wsw+0.58} ; as xso
-xsm MID GMID X VSS sky130_fd_pr__nfet_01v8 w={wmid} l=0.15 nf=2 ad={wmid/2*0.29} as={wmid*0.29} pd={wmid+0.58} ps={2*wmid+1.16} ; as xso, so x moves little between mid and out; two fingers share one drain to halve its load on mid
+xsm MID GMID X VSS sky130_fd_pr__nfet_01v8 w={wmid} l=0.15 nf=2 ad={wmid/2*0.29} as={wmid*0.29} pd={wmid+0.58} ps={2*wmid+1.16} ; as xso; two fingers share one drain to halve its load on mid
 xsc CAL CALSEL X VSS sky130_fd_pr__nfet_01v8 w={wcal} l=0.15 ad={wcal*0.29} as={wcal*0.29} pd={2*wcal+0.58} ps={2*wcal+0.58} ; 50 ua/um, holds the cal bus under 200 ff; static, driven by the logic
 
 .ends dalsine_steer

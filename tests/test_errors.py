@@ -217,7 +217,7 @@ def test_an_unsettled_bias_fails_the_path_parameters():
 def test_steering_lines_take_the_cores_sizes():
     core = (ROOT / "spice" / "dalsine_core.spice").read_text()
     lines = blocks.steering_lines(core)
-    assert "xsteer7 VDD 0 XS7 A7 M7 CALS CKR CKRB OUTI MID OUTBI CAL dalsine_steer wsw=39.02" in lines
+    assert "xsteer7 VDD 0 XS7 A7 M7 CALS CKR CKRB OUTI MID OUTBI CAL dalsine_steer wsw=8.67" in lines
     assert "vx15 OUTBI X15 0" in lines
 
 
