@@ -20,10 +20,10 @@ xu15 VDD VSS MID L15 CKR CKRB OUT OUTB dalsine_divider_unit
 
 * the units sit in one isolated p-well tied to mid, so their threshold carries no body effect and mid
 * stays high enough for the selected cell's mid switch to saturate
-* the well's junction to the deep n-well at vdd loads mid: 150 um2 and 50 um of edge at the kit's
-* 0.38 ff/um2, reverse biased; given as a capacitor because the kit's diode model for it stopped the
-* transient at fast_hot (time step too small)
-cwell MID VDD 45f
+* the well's junction to the deep n-well at vdd loads mid: about 120 um2 and 45 um of edge, 50 to 57 ff
+* from the kit's junction values over the corners; given as a capacitor because the kit's diode model
+* for it stopped the transient at fast_hot (time step too small)
+cwell MID VDD 55f
 
 .ends dalsine_divider
 
@@ -38,8 +38,8 @@ xw1 L CKR fS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0
 xw2 L CKRB fS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; 2x, passes a full high at ss
 xw3 LB CKR fQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as w1
 xw4 LB CKRB fQ VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad={0.84*0.29} as={0.84*0.29} pd={2*0.84+0.58} ps={2*0.84+0.58} ; as w2
-xq1 fQ fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum, helps the write
-xq2 fQ fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; minimum
+xq1 fQ fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak, so the write moves fq with fs and does not wait for it
+xq2 fQ fS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as q1
 xk1 fS fQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper, loses to the pass gate at ss and 0 c
 xk2 fS fQ VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; weak keeper
 
@@ -49,8 +49,9 @@ xdon GO fQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*
 xdbp GB fS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad={1.5*0.29} as={1.5*0.29} pd={2*1.5+0.58} ps={2*1.5+0.58} ; as dop
 xdbn GB fS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad={0.42*0.29} as={0.42*0.29} pd={2*0.42+0.58} ps={2*0.42+0.58} ; as don
 
-* unit switches, 24 ua at the largest step
-xso OUT GO MID MID sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; low vt and the body at mid keep mid high; at l = 0.3 the split follows out - outb by under 0.05 sub-step
-xsb OUTB GB MID MID sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad={2*0.29} as={2*0.29} pd={2*2+0.58} ps={2*2+0.58} ; as so
+* unit switches, 24 ua at the largest step; at l = 0.3 the split follows out - outb, about 0.15 sub-step
+* of integral error at slow_cold, which the sub-step row leaves room for
+xso OUT GO MID MID sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad={1.4*0.29} as={1.4*0.29} pd={2*1.4+0.58} ps={2*1.4+0.58} ; low vt and the body at mid keep mid high; narrow, for little gate charge and capacitance on mid
+xsb OUTB GB MID MID sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.3 ad={1.4*0.29} as={1.4*0.29} pd={2*1.4+0.58} ps={2*1.4+0.58} ; as so
 
 .ends dalsine_divider_unit
