@@ -129,5 +129,54 @@ crossed: build layout
 flow:
 	SIGNOFF_DIR=$(CURDIR)/build $(PYTHON) benches/flow.py
 
+# the top bench with VDD and VSS through the package and the ip's own decoupling, recorded in
+# doc/verification.rst
+SUPPLY_OUT = build/supply/package_$(CORNER)
+
+.PHONY: supply
+supply: build
+	signoff sim $(CONFIG) top_supply --corner $(CORNER) --out $(SUPPLY_OUT)
+
+# mid's effective capacitance by ac at three corners and sub-steps 0, 8 and 15, and the crossing
+# bench's words judged from the switches' drain currents at three corners, both recorded in the
+# verification records; a failed corner does not stop the others
+MID_CORNERS := tt slow_cold fast_hot
+
+.PHONY: midcap units
+midcap:
+	status=0; \
+	for corner in $(MID_CORNERS); do \
+		signoff sim $(CONFIG) midcap --corner $$corner --at substep=0,8,15 --out build/midcap/$$corner || status=1; \
+	done; \
+	exit $$status
+
+units:
+	status=0; \
+	for corner in $(MID_CORNERS); do \
+		signoff sim $(CONFIG) crossing_units --corner $$corner --out build/units/$$corner || status=1; \
+	done; \
+	exit $$status
+
 clean:
 	rm -rf build spec
+
+# mid path operating points at the three corners and the crossed ones, one run after another, recorded
+# in the verification records. The extracted array gives x and its charge, the schematic array the
+# cascode and source margins. A failed run does not stop the others, and the summary marks it
+MIDOP_CORNERS := tt slow_cold fast_hot
+MIDOP_OUT := build/midop
+
+.PHONY: midop
+midop:
+	$(PYTHON) -c 'import sys, tomllib; first, second = (tomllib.load(open(path, "rb")) for path in sys.argv[1:]); cells = lambda config: (config["library"], config.get("cell")); sys.exit(None if cells(first) == cells(second) else sys.argv[2] + " lists other cells than " + sys.argv[1])' $(CONFIG) tools/crossed.toml
+	mkdir -p $(MIDOP_OUT)
+	printf 'include = "tools/crossed.toml"\n\n[[bench]]\nname = "midop"\ndeck = "benches/midop.sp"\npost = "python3 benches/midop_post.py"\nminutes = 4\n' > $(MIDOP_OUT)/crossed.toml
+	status=0; \
+	for corner in $(MIDOP_CORNERS) $(CROSSED_CORNERS); do \
+		case " $(MIDOP_CORNERS) " in *" $$corner "*) config=$(CONFIG) ;; *) config=$(MIDOP_OUT)/crossed.toml ;; esac; \
+		signoff sim $$config midop --corner $$corner -j 1 --out $(MIDOP_OUT)/$$corner/extracted || status=1; \
+		signoff sim $$config midop --corner $$corner -j 1 --schematic --at schematic_array=1 \
+			--out $(MIDOP_OUT)/$$corner/schematic || status=1; \
+	done; \
+	$(PYTHON) benches/midop_post.py --summary $(MIDOP_OUT) $(MIDOP_CORNERS) $(CROSSED_CORNERS) || status=1; \
+	exit $$status

@@ -1,4 +1,4 @@
-dalsine crossing: the tone's own word steps across segment boundaries
+dalsine crossing: 64 consecutive words of the tone, one a clock
 
 .include $ROOT/spice/dalsine_core.spice
 .include $ROOT/benches/dalsine_load.inc
@@ -37,9 +37,9 @@ xloadn OUTB FARN VDD dalsine_load
 .control
 set num_threads=1
 save v(clk) v(farp) v(farn)
-tran 0.1n 241.2n
+tran 0.1n 275.3n
 let last = time[length(time) - 1]
-if last < 241.2n
+if last < 275.2n
   echo "error: transient stopped at $&last s"
   quit 1
 end

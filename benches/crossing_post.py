@@ -10,8 +10,8 @@ from model.environment import run_folder, supply  # noqa: E402
 from model.records import read_table  # noqa: E402
 
 COLUMNS = ["time", "clk", "outp", "outn"]
-NAMES = ("area_rise_mvns", "area_fall_mvns", "area_worst_mvns", "delay_rise_ns", "delay_fall_ns",
-         "delay_skew_ps", "residual_rise_mvns", "residual_fall_mvns")
+NAMES = ("residual_mvns", "residual_worst_mvns", "delay_rise_ns", "delay_fall_ns", "delay_skew_ps",
+         "constant_mvns", "split_delays_mvns", "split_units_mid_mvns", "split_cells_mvns")
 
 
 def figures(folder, vdd):
@@ -19,7 +19,7 @@ def figures(folder, vdd):
 
     # outn - outp rises with the code
     output = table["outn"] - table["outp"]
-    results, _, _ = crossing.figures(table["time"], table["clk"], output, vdd)
+    results, _, _, _ = crossing.figures(table["time"], table["clk"], output, vdd)
     return results
 
 

@@ -33,6 +33,8 @@ vfs1 FS1 0 0
 vfs0 FS0 0 0
 
 * word 0, 255 from 403 ns, 0 again from 443 ns; all bits switch together
+* then 128 from 487 ns and 0 from 495 ns, the step that moves mid most (cell 0's level to cell 8's)
+* 127 gives mid the same level, but 128 swings it further on the way and settles later
 vword0 WORD0 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 vword1 WORD1 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 vword2 WORD2 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
@@ -40,20 +42,21 @@ vword3 WORD3 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 vword4 WORD4 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 vword5 WORD5 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
 vword6 WORD6 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword7 WORD7 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
+vword7 WORD7 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0 487n 0 487.1n {vdd} 495n {vdd} 495.1n 0)
 
 .include $ROOT/benches/dalsine_dut.inc
 
 .control
 set num_threads=1
-save v(clk) v(farp) v(farn) v(xdut.xpath.xsteering.xsteer7.gout) v(xdut.xpath.xsteering.xsteer7.goutb) v(xdut.xpath.xdivider.xu0.go)
-tran 0.1n 490n
+save v(clk) v(farp) v(farn) v(xdut.xpath.mid) v(xdut.xpath.xsteering.xsteer7.gout) v(xdut.xpath.xsteering.xsteer7.goutb) v(xdut.xpath.xdivider.xu0.go)
+tran 0.1n 508n
 let clk = v(clk)
 let outp = v(farp)
 let outn = v(farn)
+let mid = v(xdut.xpath.mid)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt clk outp outn
+wrdata step.txt clk outp outn mid
 
 * switch gates of cell 7 and divider unit 0, for the retiming check
 let gout = v(xdut.xpath.xsteering.xsteer7.gout)

@@ -194,3 +194,39 @@ def trim_codes(time, trims, vdd, at):
         raise RecordError(f"trim bits come in fours, got {len(trims)}")
     bits = [logic_level(time, trim, vdd, at) for trim in trims]
     return [sum(bits[4 * cell + bit] << bit for bit in range(4)) for cell in range(len(bits) // 4)]
+
+
+def node_capacitance(frequency, voltage, at, span=10.0):
+    # voltage of the node under a unit ac current, so its admittance is 1/voltage
+    frequency = np.asarray(frequency, dtype=float)
+    voltage = np.asarray(voltage, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != voltage.shape or frequency.size < 3:
+        raise RecordError(
+            f"frequency and voltage must be equal 1-D arrays of 3 or more points, "
+            f"got {frequency.shape} and {voltage.shape}")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(voltage))):
+        raise RecordError("frequency or voltage holds a non-finite value")
+    if not frequency[0] > 0 or np.any(np.diff(frequency) <= 0):
+        raise RecordError("frequencies are not positive and increasing")
+    if np.any(voltage == 0):
+        raise RecordError("node voltage is zero at some frequency")
+    if not span > 1:
+        raise MeasureError(f"span of {span} is not above 1")
+
+    low, high = at / np.sqrt(span), at * np.sqrt(span)
+    margin = 1e-9
+    if frequency[0] > low * (1 + margin) or frequency[-1] < high * (1 - margin):
+        raise RecordError(
+            f"record spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
+            f"the check needs {low:.6g} to {high:.6g} Hz")
+
+    capacitance = (1 / voltage).imag / (2 * np.pi * frequency)
+    value = float(np.interp(np.log(at), np.log(frequency), capacitance))
+    if not value > 0:
+        raise MeasureError(f"admittance at {at:.6g} Hz is not capacitive ({value:.4g} F)")
+
+    inside = (frequency >= low * (1 - margin)) & (frequency <= high * (1 + margin))
+    if np.count_nonzero(inside) < 3:
+        raise RecordError(f"fewer than 3 points from {low:.6g} to {high:.6g} Hz")
+    spread = float(np.max(np.abs(capacitance[inside] / value - 1)))
+    return value, spread

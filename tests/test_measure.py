@@ -590,3 +590,100 @@ def test_crossing_shift_missing_column_fails():
     time, value = _ramp(5e-9)
     with pytest.raises(KeyError):
         measure.crossing_shift_ps({"time": time, "a": value}, {"time": time}, 0.9, [("a", 1e-9, True)])
+
+
+# step bench's mid step
+
+MID_ARGUMENTS = ("--up", "11e-9", "--down", "35e-9", "--window", "20e-9",
+                 "--mid-up", "59e-9", "--mid-down", "71e-9", "--mid-window", "12e-9")
+
+
+def mid_step_columns(mid_up_tau, mid_down_tau, mid_swing=0.145):
+    edges = [11.05e-9, 35.05e-9, 59.05e-9, 71.05e-9]
+    time = np.arange(0, 90e-9 + 1e-12, 2e-12)
+    diff = np.zeros_like(time)
+    for edge, tau, height in zip(edges, [0.25e-9, 0.3e-9, mid_up_tau, mid_down_tau], [0.2, -0.2, 0.1, -0.1]):
+        after = time >= edge
+        diff[after] += height * (1 - np.exp(-(time[after] - edge) / tau))
+
+    # mid falls from cell 0's level to cell 7's over the mid step and comes back
+    mid = np.full_like(time, 0.9)
+    for edge, sign in zip(edges[2:], [-1, 1]):
+        after = time >= edge
+        mid[after] += sign * mid_swing * (1 - np.exp(-(time[after] - edge) / 0.1e-9))
+
+    return {"time": time, "clk": clock(time, 1.05e-9, 4e-9, high=1.9e-9),
+            "outp": VDD - 0.05 - diff / 2, "outn": VDD - 0.05 + diff / 2, "mid": mid}
+
+
+@pytest.mark.parametrize("mid_up_tau, mid_down_tau", [(0.2e-9, 0.4e-9), (0.4e-9, 0.2e-9)])
+def test_step_post_mid_step(tmp_path, mid_up_tau, mid_down_tau):
+    write_table(tmp_path / "step.txt", mid_step_columns(mid_up_tau, mid_down_tau))
+    result = run_post("step_post.py", tmp_path, *MID_ARGUMENTS)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["settle_up_ns"] == pytest.approx(0.25 * LN200, rel=5e-3)
+    assert values["settle_down_ns"] == pytest.approx(0.3 * LN200, rel=5e-3)
+    assert values["settle_ns"] == pytest.approx(0.3 * LN200, rel=5e-3)
+    assert values["settle_mid_up_ns"] == pytest.approx(mid_up_tau * 1e9 * LN200, rel=5e-3)
+    assert values["settle_mid_down_ns"] == pytest.approx(mid_down_tau * 1e9 * LN200, rel=5e-3)
+    assert values["settle_mid_ns"] == pytest.approx(0.4 * LN200, rel=5e-3)
+    assert values["mid_swing_mv"] == pytest.approx(145, rel=1e-3)
+
+
+def test_step_post_without_mid_step_prints_the_full_scale_figures_only(tmp_path):
+    write_table(tmp_path / "step.txt", mid_step_columns(0.2e-9, 0.4e-9))
+    result = run_post("step_post.py", tmp_path, *MID_ARGUMENTS[:6])
+    assert result.returncode == 0, result.stderr
+    assert set(figures(result.stdout)) == {"settle_ns", "settle_up_ns", "settle_down_ns"}
+
+
+def test_step_post_mid_edges_swapped_fail(tmp_path):
+    write_table(tmp_path / "step.txt", mid_step_columns(0.2e-9, 0.4e-9))
+    arguments = list(MID_ARGUMENTS)
+    arguments[7], arguments[9] = arguments[9], arguments[7]
+    assert failed(run_post("step_post.py", tmp_path, *arguments))
+
+
+def test_step_post_mid_step_not_played_fails(tmp_path):
+    columns = mid_step_columns(0.2e-9, 0.4e-9)
+    time = columns["time"]
+    held = time >= 59.05e-9
+    settled = np.interp(58e-9, time, columns["outn"] - columns["outp"])
+    columns["outp"][held] = VDD - 0.05 - settled / 2
+    columns["outn"][held] = VDD - 0.05 + settled / 2
+    write_table(tmp_path / "step.txt", columns)
+    assert failed(run_post("step_post.py", tmp_path, *MID_ARGUMENTS))
+
+
+def test_step_post_mid_step_past_the_record_fails(tmp_path):
+    write_table(tmp_path / "step.txt", mid_step_columns(0.2e-9, 0.4e-9))
+    arguments = list(MID_ARGUMENTS)
+    arguments[-1] = "30e-9"
+    assert failed(run_post("step_post.py", tmp_path, *arguments))
+
+
+def test_step_post_mid_column_missing_fails(tmp_path):
+    columns = mid_step_columns(0.2e-9, 0.4e-9)
+    del columns["mid"]
+    write_table(tmp_path / "step.txt", columns)
+    assert failed(run_post("step_post.py", tmp_path, *MID_ARGUMENTS))
+
+
+@pytest.mark.parametrize("dropped", ["--mid-up", "--mid-down", "--mid-window"])
+def test_step_post_partial_mid_arguments_fail(tmp_path, dropped):
+    write_table(tmp_path / "step.txt", mid_step_columns(0.2e-9, 0.4e-9))
+    arguments = list(MID_ARGUMENTS)
+    index = arguments.index(dropped)
+    del arguments[index:index + 2]
+    result = run_post("step_post.py", tmp_path, *arguments)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_step_post_garbled_mid_row_fails(tmp_path):
+    write_table(tmp_path / "step.txt", mid_step_columns(0.2e-9, 0.4e-9))
+    path = tmp_path / "step.txt"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].rsplit(" ", 1)[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    assert failed(run_post("step_post.py", tmp_path, *MID_ARGUMENTS))
