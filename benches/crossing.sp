@@ -37,9 +37,9 @@ xloadn OUTB FARN VDD dalsine_load
 .control
 set num_threads=1
 save v(clk) v(farp) v(farn)
-tran 0.1n 275.3n
+tran 0.1n 323.3n
 let last = time[length(time) - 1]
-if last < 275.2n
+if last < 323.2n
   echo "error: transient stopped at $&last s"
   quit 1
 end

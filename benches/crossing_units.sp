@@ -47,9 +47,9 @@ foreach unit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save @m.xdut.xpath.xdivider.xu{$unit}.xsb.msky130_fd_pr__nfet_01v8_lvt[id]
 end
 * largest step 20 ps: overlaps are read in ps, and the default step moved them by up to 7 ps
-tran 0.1n 275.3n 0 20p
+tran 0.1n 323.3n 0 20p
 let last = time[length(time) - 1]
-if last < 275.2n
+if last < 323.2n
   echo "error: transient stopped at $&last s"
   quit 1
 end

@@ -8,9 +8,9 @@ from model.stimulus import decode, pwl_source, time_text
 
 PERIOD = tone.CLOCK_PERIOD
 STEP_COUNT = 64
-LEAD_WORDS = 4
+LEAD_WORDS = 16
 
-# the top bench's first analysed words, after a few of its warm-up words
+# the top bench's 16 warm-up words, then its first analysed ones
 FIRST_WORD = tone.WARMUP_SAMPLES
 
 # the decoded bits change where the logic would drive them, just after the CLK rising edge

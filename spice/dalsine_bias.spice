@@ -31,7 +31,7 @@ xnd NDS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=45.556 l=2 nf=28 ad=6.61 as=7.08 p
 xndc VBN VBC NDS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=28 ad=4.06 as=4.35 pd=8.12 ps=10.7 ; the cells' cascode finger, one a source finger, so vds matches
 
 * cascode bias
-xbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 ; vgs near 1.1 v at 31 ua, low enough that the cascodes stay saturated with x at 0.55 v
+xbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; vgs near 1.15 v at 31 ua, low enough that the cascodes stay saturated with x at 0.6 v
 
 * precharge level
 xpr VDD VDD VPRE VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; switch density, tracks the x nodes

@@ -58,12 +58,13 @@ cwc CAL VSS 40f
 + CALSEL0 CALSEL1 CALSEL2 CALSEL3 CALSEL4 CALSEL5 CALSEL6 CALSEL7 CALSEL8 CALSEL9 CALSEL10 CALSEL11 CALSEL12 CALSEL13 CALSEL14 CALSEL15
 + CKR CKRB OUT MID OUTB CAL
 
-* steering: switches at 45 ua/um to out and outb, so x sits low enough for the mid switch to saturate;
-* mid switches 1.6 times as wide, so x moves by 40 mv or less whether its drain is at mid or at an
-* output; drivers as for 10 ua/um, since fast gates left the least transient a sample; cal switches at
-* 50 ua/um keep the cal bus under 200 ff
-xsteer0 VDD VSS X0 A0 M0 CALSEL0 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=0.85 wmid=1.37 wcal=1.0 wdp=0.84 wdn=0.42
-xsteer1 VDD VSS X1 A1 M1 CALSEL1 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=2.53 wmid=4.05 wcal=2.28 wdp=1.42 wdn=0.42
+* steering: switches at 45 ua/um to out and outb, so x sits low enough for the mid switch to saturate,
+* and at 25 ua/um in cells 0, 1, 14 and 15, whose cascodes need x higher at ss, 1.62 v, 85 c; mid
+* switches 1.6 times as wide, so x moves by 40 mv or less whether its drain is at mid or at an output;
+* drivers as for 10 ua/um, since fast gates left the least transient a sample; cal switches at 50 ua/um
+* keep the cal bus under 200 ff
+xsteer0 VDD VSS X0 A0 M0 CALSEL0 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=1.54 wmid=2.46 wcal=1.0 wdp=0.84 wdn=0.42
+xsteer1 VDD VSS X1 A1 M1 CALSEL1 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=4.55 wmid=7.28 wcal=2.28 wdp=1.42 wdn=0.42
 xsteer2 VDD VSS X2 A2 M2 CALSEL2 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=4.11 wmid=6.57 wcal=3.7 wdp=2.31 wdn=0.58
 xsteer3 VDD VSS X3 A3 M3 CALSEL3 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=5.53 wmid=8.84 wcal=4.97 wdp=3.11 wdn=0.78
 xsteer4 VDD VSS X4 A4 M4 CALSEL4 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=6.74 wmid=10.78 wcal=6.06 wdp=3.79 wdn=0.95
@@ -76,7 +77,7 @@ xsteer10 VDD VSS X10 A10 M10 CALSEL10 CKR CKRB OUT MID OUTB CAL dalsine_steer ws
 xsteer11 VDD VSS X11 A11 M11 CALSEL11 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=6.74 wmid=10.78 wcal=6.06 wdp=3.79 wdn=0.95
 xsteer12 VDD VSS X12 A12 M12 CALSEL12 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=5.53 wmid=8.84 wcal=4.97 wdp=3.11 wdn=0.78
 xsteer13 VDD VSS X13 A13 M13 CALSEL13 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=4.11 wmid=6.57 wcal=3.7 wdp=2.31 wdn=0.58
-xsteer14 VDD VSS X14 A14 M14 CALSEL14 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=2.53 wmid=4.05 wcal=2.28 wdp=1.42 wdn=0.42
-xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=0.85 wmid=1.37 wcal=1.0 wdp=0.84 wdn=0.42
+xsteer14 VDD VSS X14 A14 M14 CALSEL14 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=4.55 wmid=7.28 wcal=2.28 wdp=1.42 wdn=0.42
+xsteer15 VDD VSS X15 A15 M15 CALSEL15 CKR CKRB OUT MID OUTB CAL dalsine_steer wsw=1.54 wmid=2.46 wcal=1.0 wdp=0.84 wdn=0.42
 
 .ends dalsine_steering

@@ -60,9 +60,9 @@ def ideal_steps():
 
 def test_words_are_the_top_benchs_one_a_clock():
     sequence = crossing.words()
-    assert sequence.size == crossing.LEAD_WORDS + crossing.STEP_COUNT == 68
+    assert sequence.size == crossing.LEAD_WORDS + crossing.STEP_COUNT == 80
     np.testing.assert_array_equal(sequence[crossing.LEAD_WORDS:], tone.analysed_words()[:64])
-    np.testing.assert_array_equal(sequence[:crossing.LEAD_WORDS], tone.words()[12:16])
+    np.testing.assert_array_equal(sequence[:crossing.LEAD_WORDS], tone.words()[:16])
     assert np.all(np.diff(sequence) != 0)
     counts = crossing.boundaries(sequence[crossing.LEAD_WORDS - 1:])
     assert set(counts.tolist()) == {-3, -2, -1, 0, 1, 2, 3}
@@ -166,8 +166,9 @@ def test_include_is_the_generator_output():
 
 def test_first_code_change_meets_its_retiming_edge():
     text = crossing.code_sources()
-    # word 35 after word 7 turns on cell 1 and lifts the split from 7 to 3 sixteenths of cell 2
+    # word 43 after word 1 puts cells 0 and 1 on out and cell 2 on mid
     assert "VA1 A1 0 PWL(\n+ 0 0 5.2n 0 5.3n {vdd}" in text
+    assert "VM2 M2 0 PWL(\n+ 0 0 5.2n 0 5.3n {vdd}" in text
     edge = crossing.FIRST_EDGE + crossing.PERIOD
     assert edge == pytest.approx(7.05e-9, abs=1e-15)
     assert 5.3e-9 < edge - 1.5e-9
