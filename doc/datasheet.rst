@@ -87,6 +87,10 @@ Operating conditions
      - 1 pF pad, 50 Ω to VDD, a 50 Ω line of 200 ps to 50 Ω to VDD
    * - reset
      - RST_N low for at least 0.5 µs after power-up and before each calibration
+   * - supply connection
+     - VDD and VSS each through a bond wire of up to 1 nH and 0.1 Ω and a pad; dalsine_decap (407 pF of MIM, 100,800 µm²) is inside the IP, and every other figure holds with an ideal supply
+   * - first samples after READY
+     - MID floats up while no cell is on it (reset and calibration), and the cell that the first word after READY selects pulls it down in about 3.4 ns at ss, 0 C (Design review, M6), so a pulse should start no earlier than the second sample after READY; no bench plays a pulse there
 
 Results
 -------

@@ -154,3 +154,125 @@ The unit-based cells, trims and replica, the pulsed retiming latches and the seg
      - Comparator reference, Budgets.
 
 The reader found no fault in the DC tracking of cells and replica over tt, ss and ff at the supply and temperature extremes and at fs and sf, in the calibration level against the mission level of a cell (within 0.06% across the cells), in the search's sequence and timing, in the start-up budgets, or in the power. The timing of the pulsed latches at the corners, the start-up transient and the extracted array were not part of that review.
+
+Review of the specification as built
+------------------------------------
+
+The circuit as built was read block by block, CI's run on a clean clone was repeated on a machine of
+the project's kind and its top records were split by what moves in each sample. The findings on the
+MID path are listed here with their repairs. The findings on the error model and on CI's cost are
+open and are not in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - At ss, 1.62 V, 0 C with cell 7 on MID, MID was at 0.750 V and X7 at 0.669 V, so the MID switch had 81 mV against a Vdsat of 103 mV and ran in triode. X fell 59 mV whenever a cell joined MID and its 200 fF rode on MID, about 12 fC a move.
+     - high
+     - The divider units sit in an isolated p-well tied to MID, which takes the body effect out of their threshold and lifts MID by 80 to 90 mV at slow_cold. The steering switches run at 45 µA/µm to OUT and OUTB, which lowers X, and the MID switches are 1.6 times as wide, so that X stays within 40 mV whether its switch drains into MID or into an output. VBC is lower so that the cascodes keep their margin with X near 0.55 V.
+     - ``make midop`` at the three corners and the six crossed ones (Verification records, MID path operating points).
+   * - S2
+     - Divider units broke before they made when they moved to OUT, GB falling 73 ps before GO rose at slow_cold, while units moving to OUTB overlapped.
+     - high
+     - Each unit's latch is written on both sides, with a weak forward inverter so that both sides move together, and GO and GB are each one inverter from it, with equal low-threshold pull-ups and long pull-downs. The moves are now equal in both directions, but judged from the drain currents a unit still breaks before it makes, by about 17 ps at tt within a segment (design note "The MID path").
+     - ``make units``: every switch's drain current through the crossing bench's words at three corners (Verification records, Drain currents of each transfer). Open, on the pending list.
+   * - S3
+     - MID's pole and the units' gate charge depended on the segment: τ of 73 ps with cell 7 and 362 ps with cell 0, 146 mV of swing between them, 1.55 fC of gate charge a unit moved.
+     - high
+     - MID's effective capacitance is at most 300 fF at every corner and sub-step, and no longer depends on the sub-step since the MID switch is saturated. The units are narrower (1.4 µm at 0.3 µm), which halves their gate charge. The swing between segments is unchanged.
+     - ``make midcap`` at three corners and sub-steps 0, 8 and 15 (Verification records, MID's effective capacitance). The crossing bench's split of its residual names the share of MID's current change.
+   * - S4
+     - The crossing bench held each word for two clocks, fitted no constant and printed a residual 4 to 13 times the area per boundary that it judged.
+     - medium
+     - The crossing bench plays 64 consecutive tone words one a clock, fits a delay for each direction and a constant, and prints residual_mvns and delay_skew_ps. A row of the project's own holds the skew within 30 ps at every corner, and the residual is printed against its aim of 0.4 mV·ns.
+     - Crossing bench at three corners in CI (rows delay_skew and residual_aim).
+   * - S5
+     - Transfer timing was judged from gate voltages at VDD/2, while an on switch at ss, 1.62 V has about 29 mV of overdrive.
+     - medium
+     - Transfers are judged from drain currents: each switch's current through half of the moved current, and the dip of the sum.
+     - ``make units`` (crossing_units bench at three corners).
+   * - S6
+     - The step bench played only 0 to 255 and back, where cells 0 and 15 carry the same current, so MID never moved.
+     - medium
+     - The step bench also plays 0 to 128 and back, the step that moves MID most, and prints settle_mid_ns, held by a row of the project's own at 3 ns at every corner.
+     - Step bench at three corners in CI (row mid_step).
+   * - S7
+     - Every bench had an ideal VDD, so code-dependent supply bounce on the switch gates, the latches and the terminations never appeared.
+     - medium
+     - dalsine_decap, 407 pF of MIM capacitors with a damped part, is inside dalsine_core. The package bench feeds VDD and VSS through 1 nH and 0.1 Ω bond wires and 1 pF pads.
+     - ``make supply`` against the top bench at tt (Verification records, Supply through the package).
+   * - P1
+     - X cannot move by 20 mV or less between OUT and MID for any switch size at one switch width, because of drain-induced barrier lowering over the 0.87 V between the drains.
+     - high
+     - The requirement is the charge, at most 4 fC a move. The MID switch is made wider than the output switches, which offsets the shift, so X moves 40 mV or less.
+     - ``make midop``: the worst charge a move at every corner.
+   * - P4
+     - The locked residual depended on which steps were played: any 24 consecutive steps of the top records gave 0.58 to 0.84 mV·ns at tt against 0.72 over all 256.
+     - medium
+     - The crossing bench plays 64 consecutive steps, which lie within 10% of the whole period on the top records.
+     - Crossing bench (model/crossing.py, tests/test_crossing.py).
+   * - P5
+     - A delay for each direction hides their skew, which alone leaves a second harmonic: 50 ps gives 57.4 dB.
+     - medium
+     - Row delay_skew of the project's own, at most 30 ps at every corner.
+     - Crossing bench at three corners in CI.
+
+Review of the changed MID path
+------------------------------
+
+The repaired MID path was reviewed before the final runs by a reader who had no part in it and had
+only the specification and the changed circuit. The reader ran scratch decks without mismatch on the
+schematic array at the three corners and at ss, 1.62 V, 85 C, ff, 1.62 V, 0 C and tt, 1.62 V, 85 C.
+The circuit was then changed as below, and every figure in the verification records comes from the
+changed circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - M1
+     - At ss, 1.62 V, 85 C with cell 0 on MID, X0 fell to 0.504 V and the cascode had 131 mV against a Vdsat of 178 mV, in triode. Cells 0 and 15 had 9 to 14 mV of margin on OUT or OUTB.
+     - medium
+     - VBC lowered further (the bias diode 1.7 µm wide), the switches of cells 0, 1, 14 and 15 at 25 µA/µm instead of 45, and the MID switches made 1.6 times as wide as the output switches, which lifts X on MID.
+     - ``make midop`` at ss, 1.62 V, 85 C and the other corners.
+   * - M2
+     - Divider units broke before they made in both directions: with 15 units moving at ss, 1.62 V, 0 C both drain currents of unit 0 were zero at once and the units' sum fell to 22 µA of 365 µA.
+     - high
+     - The cause was M3, now repaired. Within a segment the gap is about 17 ps at tt, from about 51 ps before. The remainder is open: an interlock between each unit's two drivers was tried and left more transient a sample (design note "The MID path").
+     - ``make units``. Open, on the pending list.
+   * - M3
+     - The latch written on both sides did not move its two sides together: fQ was written against a full-size forward inverter and followed fS by 80 to 120 ps at ss, 0 C, and GO, which turns the unit on, hangs from fQ.
+     - medium
+     - The forward inverter is made weak (1 µm long), like the keeper.
+     - ``make units``.
+   * - M4
+     - When 15 units move, their rising gates lift MID by about 180 mV at ss, 0 C through the gate-to-source capacitance, and the units' sum falls to 95 µA with both gates high.
+     - medium
+     - Narrower units (1.4 µm instead of 2 µm) carry less gate charge. No reduced-swing driver or compensating dummy was built; the share left is part of the units' and MID's term in the crossing bench's split.
+     - Crossing bench's split at three corners.
+   * - M5
+     - The unit's comment gave the split's dependence on OUT − OUTB as under 0.05 sub-step, but the integral error at ss, 0 C in segment 0 is 0.14 sub-step (3.6% between units on OUT and on OUTB at 92 mV).
+     - low
+     - Comment corrected. The differential error, which the sub-step row holds, is 0.03 to 0.05 sub-step.
+     - Substep row in CI.
+   * - M6
+     - With no cell on MID, as in reset and calibration, MID and its well float to 1.50 V at ss, 0 C and 1.90 V at ff, 85 C, so the first MID cell after READY must pull MID down about 0.45 V, longer than a sample.
+     - low
+     - No change. The first samples after READY are warm-up in every bench, and a pulse must not start within the first few samples after READY; the datasheet says so.
+     - Top bench, whose 16 warm-up samples hold the settling.
+   * - M7
+     - The well's capacitance was 45 fF against 62 to 70 fF from the kit's junction values for the stated area, and the deep n-well's tie to VDD is not in the netlist, so LVS could not check it.
+     - low
+     - cwell is 55 fF for the narrower units' smaller well. The deep n-well tie and the well's junction go to the drawn switching core, whose extraction carries them.
+     - ``make midcap``; the drawn switching core.

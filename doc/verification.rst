@@ -591,3 +591,225 @@ The same model figures came from ``signoff sim signoff/dalsine.toml model`` at e
 The static parts agree within 1 dB and the whole tone is 3.8 to 4.8 dB apart, against the goal of
 3 dB at tt and the plan's aim of 1 dB (design note "Model against the transistors"). The model's
 own figures over mismatch are in its reference (Error model, Figures).
+
+Supply through the package
+--------------------------
+
+Every other testbench feeds dalsine_core from an ideal VDD. The package testbench
+(benches/top_supply.sp, ``make supply``) is the top testbench with VDD and VSS reaching the IP
+through a bond wire of 1 nH and 0.1 Ω each and a pad of 1 pF to the board's ground, from an ideal
+board supply. The output terminations stay on the board's VDD, so the output current enters through
+OUT and OUTB and leaves through the VSS wire alone, while the IP's own current goes out through the
+VDD wire and back through the VSS wire. The logic's bridges keep the board's levels, because d_cosim
+refers them to node 0.
+
+The IP's decoupling (dalsine_decap) sees the two wires as one loop of 2 nH. It holds 407 pF of
+MIM capacitors, a mim_m3_1 under a mim_m3_2 on each 30 × 30 µm footprint, in 100,800 µm²: 102 pF
+directly across the pins and 305 pF behind 2 Ω of poly. The supply's code-dependent current is the
+charge that the switch and divider drivers draw at each clock edge, which depends on the cells being
+switched. The 407 pF hold that charge to 2.5 mV a pC, which moves the 2 pF of the X nodes by 5 fC a
+pC against the 16 pC that full scale delivers in a sample. With the loop they resonate near 180 MHz,
+above the 125 MHz to which spurs are searched and below the 250 MHz clock. The resistor is close to
+the loop's characteristic impedance of 2.2 Ω and holds the peak to 4.6 Ω at 191 MHz, against 25 Ω
+undamped (AC of the package and the decoupling alone). The testbench places dalsine_decap beside
+dalsine_core; it belongs inside dalsine_core.
+
+Both runs were made at once at tt with ``signoff sim signoff/dalsine.toml top`` and ``top_supply``
+(``--out build/supply/ideal_tt`` and ``build/supply/package_tt``) on the same netlist, commit
+b022c8f with resized steering switches not yet committed (9.75 µm for cell 7), so they stand beside
+each other but not beside the README's figures. The ripple is v(VDD_IP) − v(VSS_IP) peak to peak over
+the 256 analysed samples.
+
+.. list-table:: Top testbench at tt, schematic with the drawn array's extraction
+   :header-rows: 1
+
+   * - Supply
+     - sfdr_db
+     - sfdr_settled_db
+     - power_mw
+     - Ripple across the pins (mV)
+     - Accepted time points
+     - CPU (min)
+   * - ideal
+     - 56.86
+     - 61.52
+     - 8.963
+     -
+     - 36,261
+     - 10.4
+   * - package and dalsine_decap
+     - 56.85
+     - 61.84
+     - 8.952
+     - 5.35
+     - 106,905
+     - 30.2
+
+The tone loses 0.01 dB through the package, and the settled transfer gains 0.3 dB. READY came
+after 171 cycles in both runs with CAL_ERR low, and the search ended at the same trim codes except
+cell 7's, 7 through the package against 8.
+
+VSS_IP moved 45 mV peak to peak against the board's ground. The two pads resonate with the two
+wires in parallel at 5.0 GHz, where the package's impedance from VSS_IP to the board's ground peaks
+at 3 kΩ because the wires' 0.1 Ω is its only damping. That ringing, common to both pins, is the
+likely cause of the threefold time points.
+
+
+MID path operating points
+-------------------------
+
+The selected cell k reaches the outputs through its MID switch, MID and the divider, while the cells
+below k sit on OUT and those above on OUTB. At every corner and crossed corner the selected cell's
+MID switch must stay saturated with MID − X_k ≥ Vdsat + 50 mV, every cascode and source must keep
+Vds ≥ Vdsat + 50 mV, and X must give up at most 4 fC when its cell moves between OUT, MID and OUTB.
+
+The midop testbench holds dalsine_datapath at DC with the retiming latches held open, the decoded
+inputs from bench sources and the output load. It takes an operating point at each code 16k + 8 for
+k = 0 to 15, and at the two decodes that put every cell on OUTB (as in calibration) and every cell on
+OUT, so X of every cell is known on OUT, MID and OUTB. The charge of a move is C_X times the change
+of X between neighbouring segments (X on OUTB with cell k − 1 selected, on MID with k, on OUT with
+k + 1), and the larger of the two moves is given. C_X is Im(Y)/ω of the admittance that a unit AC
+current into X sees at 200 MHz with every cell on OUTB. At 10 MHz and below, the switches' gm, 100
+to 1000 times ωC there, leaves Im(Y) within the solver's precision, so the bench fails a run in which
+C_X moves by more than 10% from 100 to 400 MHz. The MID switch's margin is MID − X_k less the Vdsat
+that the model reports for that switch. The cascode and source margins are Vds − Vdsat of each
+cell's two devices as the model reports them, worst over all 18 operating points. Because the
+extraction renumbers the array's devices, ``make midop`` runs the bench twice at each corner: on
+the drawn array's extraction, whose wiring holds most of C_X, for X, MID and the charge, and on the
+schematic array (``--schematic --at schematic_array=1``) for the cascode and source margins. The
+steering cells and the divider are schematic in both runs, which agree on the MID margin and the
+lowest X within 0.1 mV.
+
+The figures below come from ``make midop`` on the circuit of 20 December 2026, 23:18 UTC: commit
+b022c8f with the work tree's changes to the cascode bias device, the steering cells' sizes (cell 7's
+switches at 8.67 µm) and the divider (units in a p-well tied to MID, low-threshold driver pull-ups).
+The target ran on a copy of the work tree taken at that time, because the circuit in spice/ changed
+several times within the 12 minutes that the 18 runs take. Each run took 33 to 45 s of wall time, of
+which at most 3.1 s was analysis and the rest reading the models.
+
+.. list-table:: Worst figures over the 16 cells, the cascode and source from the schematic array
+   :header-rows: 1
+
+   * - Corner
+     - MID switch, Vds − Vdsat (mV)
+     - X charge a move (fC)
+     - Lowest X (V)
+     - Cascode, Vds − Vdsat (mV)
+     - Source, Vds − Vdsat (mV)
+   * - Budget
+     - ≥ 50
+     - ≤ 4
+     - about 0.40 at slow_cold
+     - ≥ 50
+     - ≥ 50
+   * - tt (1.8 V, 27 C)
+     - 165
+     - 5.52
+     - 0.712
+     - 231
+     - 149
+   * - slow_cold (ss, 1.62 V, 0 C)
+     - 157
+     - 4.94
+     - 0.491
+     - 53
+     - 131
+   * - fast_hot (ff, 1.98 V, 85 C)
+     - 154
+     - 6.88
+     - 0.944
+     - 387
+     - 174
+   * - ss, 1.98 V, 0 C
+     - 189
+     - 4.68
+     - 0.804
+     - 342
+     - 148
+   * - ff, 1.62 V, 85 C
+     - 131
+     - 7.08
+     - 0.618
+     - 81
+     - 158
+   * - ss, 1.62 V, 85 C
+     - 128 (schematic array)
+     - failed: C_X of cell 0 moves 17.8%
+     - 0.504 (schematic array)
+     - −47
+     - 148
+   * - ff, 1.98 V, 0 C
+     - 179
+     - 7.83
+     - 0.920
+     - 476
+     - 141
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 157
+     - 4.94
+     - 0.491
+     - 53
+     - 131
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 154
+     - 6.88
+     - 0.944
+     - 387
+     - 174
+
+The MID switch is saturated with at least 128 mV of margin and every source with at least 131 mV,
+at every corner. The charge budget is missed at every corner, by 17% at ss, 1.98 V, 0 C and by
+almost a factor of two at ff, 1.98 V, 0 C. X moves 40 to 113 mV when its cell leaves MID, and the
+large cells' C_X (81 to 115 fF for cells 5 to 10) puts the worst charge in cell 7, or cell 5 at ff,
+1.98 V, 0 C. At ss, 1.62 V, 85 C no cascode has more than 23 mV of margin, and cell 0's is 47 mV
+inside triode with X at 0.50 V. Its source node then shows through the cascode, and C_X of cell 0
+falls from 40 to 30 fF over the span, which fails the run. The slow_cold cascode margin of 53 mV
+meets the budget by 3 mV. The passives' corners do not move any figure. Cell 0 reaches OUTB only when
+every cell is there, and cell 15 reaches OUT only in the decode beyond code 255, so their outer
+moves are bounds rather than moves of normal operation. Their charges are the smallest anyway.
+
+.. table:: Each cell selected at slow_cold (ss, 1.62 V, 0 C), extracted array
+
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+   Cell  MID (V)  X on OUT (V)  X on MID (V)  X on OUTB (V)  Vdsat (mV)  Margin (mV)  C_X (fF)  Charge (fC)
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+   0     1.015    0.557         0.491         0.552          174         350          20        1.32
+   1     0.961    0.594         0.539         0.589          155         267          48        2.61
+   2     0.932    0.602         0.552         0.598          152         229          60        3.00
+   3     0.912    0.606         0.554         0.603          152         206          82        4.25
+   4     0.898    0.609         0.559         0.606          152         186          84        4.14
+   5     0.887    0.608         0.562         0.606          154         171          105       4.81
+   6     0.881    0.609         0.565         0.608          154         162          110       4.83
+   7     0.877    0.608         0.565         0.607          155         157          115       4.94
+   8     0.877    0.607         0.565         0.608          155         157          115       4.94
+   9     0.881    0.608         0.565         0.609          154         162          110       4.83
+   10    0.887    0.606         0.562         0.608          154         171          105       4.81
+   11    0.898    0.606         0.559         0.609          152         186          84        4.14
+   12    0.912    0.603         0.554         0.606          152         206          82        4.25
+   13    0.932    0.598         0.552         0.602          152         229          60        3.00
+   14    0.961    0.589         0.539         0.594          155         267          48        2.61
+   15    1.015    0.552         0.491         0.557          174         350          20        1.32
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+
+.. table:: Each cell selected at fast_hot (ff, 1.98 V, 85 C), extracted array
+
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+   Cell  MID (V)  X on OUT (V)  X on MID (V)  X on OUTB (V)  Vdsat (mV)  Margin (mV)  C_X (fF)  Charge (fC)
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+   0     1.478    0.997         0.944         0.989          181         354          14        0.76
+   1     1.415    1.024         0.957         1.017          174         284          38        2.59
+   2     1.381    1.049         0.970         1.041          174         237          48        3.80
+   3     1.357    1.053         0.972         1.045          176         210          68        5.49
+   4     1.341    1.053         0.980         1.046          175         187          67        4.88
+   5     1.329    1.051         0.980         1.046          178         171          86        6.05
+   6     1.322    1.050         0.978         1.047          184         160          89        6.40
+   7     1.317    1.049         0.976         1.048          187         154          94        6.88
+   8     1.317    1.048         0.976         1.049          187         154          94        6.88
+   9     1.322    1.047         0.978         1.050          184         160          89        6.40
+   10    1.329    1.046         0.980         1.051          178         171          86        6.05
+   11    1.341    1.046         0.980         1.053          175         187          67        4.88
+   12    1.357    1.045         0.972         1.053          176         210          68        5.49
+   13    1.381    1.041         0.970         1.049          174         237          48        3.80
+   14    1.415    1.017         0.957         1.024          174         284          38        2.59
+   15    1.478    0.989         0.944         0.997          181         354          14        0.76
+   ====  =======  ============  ============  =============  ==========  ===========  ========  ===========

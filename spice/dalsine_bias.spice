@@ -39,7 +39,7 @@ xprs VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=2 nf=4 ad=2.262 as=3.393 
 
 * decoupling
 xcbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ; moscap, 0.9 pf
-xcbc VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 ; moscap, 1.7 pf
+xcbc VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=4 ; moscap, 6.8 pf: the cascodes kick vbc at every move, and the cells follow it through their sources
 xcpr VSS VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=2 ; moscap, 3.4 pf
 
 .ends dalsine_bias

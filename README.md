@@ -127,7 +127,7 @@ print no statistics, so their column gives the wall time of a sample from its ru
 | Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
 |---|---|---|---|---|---|
 | top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,865 to 36,902 | 29.2 to 30.7 min | 75 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 490 ns | 8,127 to 8,958 | 7.7 to 8.1 min | 25 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 508 ns: codes 0 to 255 and back, then 0 to 128 and back | 8,127 to 8,958 at 490 ns; 8,457 at slow_cold with the 0 to 128 step, against 8,127 without it | 7.7 to 8.1 min at 490 ns; 2.2 min at slow_cold with the 0 to 128 step against 2.0 to 2.3 min without it, run side by side on another machine | 25 min |
 | substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 6,333 | 3.7 min | 15 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 22 s a sample (31 s at most) | 2 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
@@ -136,10 +136,11 @@ print no statistics, so their column gives the wall time of a sample from its ru
 | flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
-| crossing | dalsine_core with the decoded inputs from bench sources, output load | 241 ns, 24 tone steps held 8 ns each | | 3 min alone; CI does not run it | 15 min |
+| crossing | dalsine_core with the decoded inputs from bench sources, output load; crossing_units the same with every switch's drain current and a 20 ps largest step | 275 ns: 4 lead-in words, then the top bench's first 64 analysed words, one a clock | 5,293 to 5,846; crossing_units 15,001 to 15,140 | 1.2 to 2.0 min with two runs at once, crossing_units 2.4 to 2.9 min; CI runs neither | 8 min, crossing_units 12 min |
 | repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
 | cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
 | noise | dalsine_datapath at a static code with the retiming latches held open, output load | .noise from 1 kHz to 125 MHz, 3 operating points | | 14 s of wall time alone; no row uses it, CI does not run it | 2 min |
+| midcap | dalsine_datapath at a static code with the retiming latches held open, output load, an AC current into MID | cells 0, 7 and 15 selected at sub-step 8, an operating point and AC from 2 to 200 MHz each | | 10 to 15 s alone, 1 s of it analysis; no row uses it, CI does not run it | 2 min |
 
 `bash .ci/run` on that clean clone took 41.9 minutes of wall time and 231 minutes of CPU on 8 cores
 (`/usr/bin/time`), against 30.0 and 124 minutes before the model, the logic's benches and the flow.
