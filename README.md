@@ -92,6 +92,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
 `make flow` runs the logic through the stock OpenROAD flow for sky130hd in build/flow and prints the flow bench's figures: violations, and the worst setup and hold slack at the slow and fast corners with a 5% derate (Logic, Flow).
 `make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (Verification records, Tone at FS = 255).
 `make fs_sweep` runs the error model at slow_cold over 20 mismatch samples with FS = 128, 160, 200 and 255 at the pins (Error model, FS range). `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
+The MID path has four targets whose results are in the verification records: `make midop` takes the operating points and X charges with every cell on MID at the three corners and the six crossed ones (MID path operating points), `make midcap` MID's effective capacitance by AC at three corners and sub-steps 0, 8 and 15 (MID's effective capacitance), `make units` every switch's drain current through the crossing bench's words at three corners (Drain currents of each transfer), and `make supply` the top bench at typical with VDD and VSS through a package model (Supply through the package).
 
 Sign-off
 --------
