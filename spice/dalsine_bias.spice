@@ -24,14 +24,14 @@ xfsw7 NFS FSI7 FSD7 VSS sky130_fd_pr__nfet_01v8 w=4.48 l=0.15 ad=1.2992 as=1.299
 * pmos mirror
 xpd NFS NFS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=4.64 ps=14.64 ; 200 ua at fs 255
 xpn VBN NFS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=4.64 ps=14.64 ; 1:1 into the vbn diode
-xpc VBC NFS VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=1.16 ps=11.16 ; 1:4 into the vbc diode
+xpc VBC NFS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=2.32 ps=12.32 ; 1:2 into the vbc diode, so vbc is stiff against the cascodes' kicks
 
 * cascoded vbn diode
 xnd NDS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=45.556 l=2 nf=28 ad=6.61 as=7.08 pd=16.24 ps=19.5 ; 28 cell fingers of 1.627 um, the cell density at fs 160
 xndc VBN VBC NDS VSS sky130_fd_pr__nfet_01v8 w=28 l=0.5 nf=28 ad=4.06 as=4.35 pd=8.12 ps=10.7 ; the cells' cascode finger, one a source finger, so vds matches
 
 * cascode bias
-xbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=1.7 l=2 ad=0.493 as=0.493 pd=3.98 ps=3.98 ; vgs near 1.15 v at 31 ua, low enough that the cascodes stay saturated with x at 0.6 v
+xbc VBC VBC VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 nf=2 ad=0.493 as=0.986 pd=1.87 ps=3.74 ; vgs near 1.15 v at 62 ua, low enough that the cascodes stay saturated with x at 0.6 v
 
 * precharge level
 xpr VDD VDD VPRE VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; switch density, tracks the x nodes
@@ -39,7 +39,7 @@ xprs VPRE VBN VSS VSS sky130_fd_pr__nfet_01v8 w=15.6 l=2 nf=4 ad=2.262 as=3.393 
 
 * decoupling
 xcbn VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ; moscap, 0.9 pf
-xcbc VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=4 ; moscap, 6.8 pf: the cascodes kick vbc at every move, and the cells follow it through their sources
+xcbc VSS VBC VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=2 ; moscap, 3.4 pf: the cascodes kick vbc at every move, and the cells follow it through their sources
 xcpr VSS VPRE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 m=2 ; moscap, 3.4 pf
 
 .ends dalsine_bias
