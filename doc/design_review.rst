@@ -180,7 +180,7 @@ open and are not in this table.
    * - S2
      - Divider units broke before they made when they moved to OUT, GB falling 73 ps before GO rose at slow_cold, while units moving to OUTB overlapped.
      - high
-     - Each unit's latch is written on both sides, with a weak forward inverter so that both sides move together, and GO and GB are each one inverter from it, with equal low-threshold pull-ups and long pull-downs. The moves are now equal in both directions, but judged from the drain currents a unit still breaks before it makes, by about 17 ps at tt within a segment (design note "The MID path").
+     - Each unit's latch is written on both sides, with a weak forward inverter so that both sides move together, and GO and GB are each one inverter from it, with equal low-threshold pull-ups and long pull-downs. Judged from the drain currents a unit still breaks before it makes, in both directions, by 125 to 184 ps at worst, which comes from the moves made while MID changes cell (design note "The MID path").
      - ``make units``: every switch's drain current through the crossing bench's words at three corners (Verification records, Drain currents of each transfer). Open, on the pending list.
    * - S3
      - MID's pole and the units' gate charge depended on the segment: τ of 73 ps with cell 7 and 362 ps with cell 0, 146 mV of swing between them, 1.55 fC of gate charge a unit moved.
@@ -249,7 +249,7 @@ changed circuit.
    * - M2
      - Divider units broke before they made in both directions: with 15 units moving at ss, 1.62 V, 0 C both drain currents of unit 0 were zero at once and the units' sum fell to 22 µA of 365 µA.
      - high
-     - The cause was M3, now repaired. Within a segment the gap is about 17 ps at tt, from about 51 ps before. The remainder is open: an interlock between each unit's two drivers was tried and left more transient a sample (design note "The MID path").
+     - M3, one cause, is repaired. The units still break before they make, worst when MID changes cell. An interlock between each unit's two drivers was tried and left more transient a sample (design note "The MID path").
      - ``make units``. Open, on the pending list.
    * - M3
      - The latch written on both sides did not move its two sides together: fQ was written against a full-size forward inverter and followed fS by 80 to 120 ps at ss, 0 C, and GO, which turns the unit on, hangs from fQ.

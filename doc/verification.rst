@@ -603,24 +603,21 @@ OUT and OUTB and leaves through the VSS wire alone, while the IP's own current g
 VDD wire and back through the VSS wire. The logic's bridges keep the board's levels, because d_cosim
 refers them to node 0.
 
-The IP's decoupling (dalsine_decap) sees the two wires as one loop of 2 nH. It holds 407 pF of
-MIM capacitors, a mim_m3_1 under a mim_m3_2 on each 30 × 30 µm footprint, in 100,800 µm²: 102 pF
-directly across the pins and 305 pF behind 2 Ω of poly. The supply's code-dependent current is the
-charge that the switch and divider drivers draw at each clock edge, which depends on the cells being
-switched. The 407 pF hold that charge to 2.5 mV a pC, which moves the 2 pF of the X nodes by 5 fC a
-pC against the 16 pC that full scale delivers in a sample. With the loop they resonate near 180 MHz,
-above the 125 MHz to which spurs are searched and below the 250 MHz clock. The resistor is close to
-the loop's characteristic impedance of 2.2 Ω and holds the peak to 4.6 Ω at 191 MHz, against 25 Ω
-undamped (AC of the package and the decoupling alone). The testbench places dalsine_decap beside
-dalsine_core; it belongs inside dalsine_core.
+The IP's decoupling, dalsine_decap inside dalsine_core, sees the two wires as one loop of 2 nH. It
+holds 407 pF of MIM capacitors, a mim_m3_1 under a mim_m3_2 on each 30 × 30 µm footprint, in
+100,800 µm²: 102 pF directly across the pins and 305 pF behind 2 Ω of poly. The supply's
+code-dependent current is the charge that the switch and divider drivers draw at each clock edge,
+which depends on the cells being switched. The 407 pF hold that charge to 2.5 mV a pC. With the loop
+they resonate near 180 MHz, above the 125 MHz to which spurs are searched and below the 250 MHz
+clock. The resistor is close to the loop's characteristic impedance of 2.2 Ω and holds the peak to
+4.6 Ω at 191 MHz, against 25 Ω undamped (AC of the package and the decoupling alone).
 
-Both runs were made at once at tt with ``signoff sim signoff/dalsine.toml top`` and ``top_supply``
-(``--out build/supply/ideal_tt`` and ``build/supply/package_tt``) on the same netlist, commit
-b022c8f with resized steering switches not yet committed (9.75 µm for cell 7), so they stand beside
-each other but not beside the README's figures. The ripple is v(VDD_IP) − v(VSS_IP) peak to peak over
-the 256 analysed samples.
+Both runs were made at tt on commit 488bead, ``make supply`` and ``signoff sim signoff/dalsine.toml
+top --corner tt`` (``build/supply/package_tt`` and ``build/supply/ideal_tt``), schematic with the
+drawn array's extraction. The ripple is v(VDD_IP) − v(VSS_IP) peak to peak over the 256 analysed
+samples, and the ground bounce v(VSS_IP) peak to peak against the board's ground.
 
-.. list-table:: Top testbench at tt, schematic with the drawn array's extraction
+.. list-table:: Top testbench at tt
    :header-rows: 1
 
    * - Supply
@@ -628,31 +625,32 @@ the 256 analysed samples.
      - sfdr_settled_db
      - power_mw
      - Ripple across the pins (mV)
+     - Ground bounce (mV)
      - Accepted time points
      - CPU (min)
    * - ideal
-     - 56.86
-     - 61.52
-     - 8.963
+     - 57.14
+     - 61.23
+     - 9.001
      -
-     - 36,261
-     - 10.4
-   * - package and dalsine_decap
-     - 56.85
-     - 61.84
-     - 8.952
-     - 5.35
-     - 106,905
-     - 30.2
+     -
+     - 36,419
+     - 8.8
+   * - package
+     - 57.28
+     - 61.09
+     - 8.999
+     - 5.37
+     - 64.5
+     - 106,824
+     - 26.6
 
-The tone loses 0.01 dB through the package, and the settled transfer gains 0.3 dB. READY came
-after 171 cycles in both runs with CAL_ERR low, and the search ended at the same trim codes except
-cell 7's, 7 through the package against 8.
-
-VSS_IP moved 45 mV peak to peak against the board's ground. The two pads resonate with the two
-wires in parallel at 5.0 GHz, where the package's impedance from VSS_IP to the board's ground peaks
-at 3 kΩ because the wires' 0.1 Ω is its only damping. That ringing, common to both pins, is the
-likely cause of the threefold time points.
+The tone loses nothing through the package (0.14 dB more), against the 1 dB beyond which the design
+would change, and the settled transfer loses 0.14 dB. READY came after 171 cycles in both runs with
+CAL_ERR low, and the search ended at the same trim codes. The two pads resonate with the two wires
+in parallel near 5 GHz, where only the wires' 0.1 Ω damps the package's impedance from VSS_IP to
+the board's ground; that ringing, common to both pins, is the likely cause of the ground bounce and
+of the threefold time points.
 
 
 MID path operating points
@@ -680,12 +678,8 @@ schematic array (``--schematic --at schematic_array=1``) for the cascode and sou
 steering cells and the divider are schematic in both runs, which agree on the MID margin and the
 lowest X within 0.1 mV.
 
-The figures below come from ``make midop`` on the circuit of 20 December 2026, 23:18 UTC: commit
-b022c8f with the work tree's changes to the cascode bias device, the steering cells' sizes (cell 7's
-switches at 8.67 µm) and the divider (units in a p-well tied to MID, low-threshold driver pull-ups).
-The target ran on a copy of the work tree taken at that time, because the circuit in spice/ changed
-several times within the 12 minutes that the 18 runs take. Each run took 33 to 45 s of wall time, of
-which at most 3.1 s was analysis and the rest reading the models.
+The figures below come from ``make midop`` on commit 488bead, with the steering cells and the
+divider schematic. Each run took under a minute, most of it reading the models.
 
 .. list-table:: Worst figures over the 16 cells, the cascode and source from the schematic array
    :header-rows: 1
@@ -703,92 +697,88 @@ which at most 3.1 s was analysis and the rest reading the models.
      - ≥ 50
      - ≥ 50
    * - tt (1.8 V, 27 C)
-     - 165
-     - 5.52
-     - 0.712
-     - 231
-     - 149
+     - 106
+     - 0.48
+     - 0.808
+     - 361
+     - 114
    * - slow_cold (ss, 1.62 V, 0 C)
-     - 157
-     - 4.94
-     - 0.491
-     - 53
-     - 131
+     - 92
+     - 0.92
+     - 0.598
+     - 192
+     - 100
    * - fast_hot (ff, 1.98 V, 85 C)
-     - 154
-     - 6.88
-     - 0.944
-     - 387
-     - 174
+     - 103
+     - 2.17
+     - 1.026
+     - 509
+     - 135
    * - ss, 1.98 V, 0 C
-     - 189
-     - 4.68
-     - 0.804
-     - 342
-     - 148
+     - 121
+     - 0.84
+     - 0.917
+     - 490
+     - 113
    * - ff, 1.62 V, 85 C
-     - 131
-     - 7.08
-     - 0.618
-     - 81
-     - 158
+     - 80
+     - 1.86
+     - 0.693
+     - 194
+     - 122
    * - ss, 1.62 V, 85 C
-     - 128 (schematic array)
-     - failed: C_X of cell 0 moves 17.8%
-     - 0.504 (schematic array)
-     - −47
-     - 148
-   * - ff, 1.98 V, 0 C
-     - 179
-     - 7.83
-     - 0.920
-     - 476
-     - 141
-   * - ss, 1.62 V, 0 C, res and cap low
-     - 157
-     - 4.94
-     - 0.491
      - 53
-     - 131
+     - 1.60
+     - 0.610
+     - 96
+     - 122
+   * - ff, 1.98 V, 0 C
+     - 133
+     - 3.12
+     - 1.011
+     - 599
+     - 110
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 92
+     - 0.92
+     - 0.598
+     - 192
+     - 100
    * - ff, 1.98 V, 85 C, res and cap high
-     - 154
-     - 6.88
-     - 0.944
-     - 387
-     - 174
+     - 103
+     - 2.17
+     - 1.026
+     - 509
+     - 135
 
-The MID switch is saturated with at least 128 mV of margin and every source with at least 131 mV,
-at every corner. The charge budget is missed at every corner, by 17% at ss, 1.98 V, 0 C and by
-almost a factor of two at ff, 1.98 V, 0 C. X moves 40 to 113 mV when its cell leaves MID, and the
-large cells' C_X (81 to 115 fF for cells 5 to 10) puts the worst charge in cell 7, or cell 5 at ff,
-1.98 V, 0 C. At ss, 1.62 V, 85 C no cascode has more than 23 mV of margin, and cell 0's is 47 mV
-inside triode with X at 0.50 V. Its source node then shows through the cascode, and C_X of cell 0
-falls from 40 to 30 fF over the span, which fails the run. The slow_cold cascode margin of 53 mV
-meets the budget by 3 mV. The passives' corners do not move any figure. Cell 0 reaches OUTB only when
+Every requirement holds at every corner. The MID switch keeps at least 53 mV over its Vdsat,
+the least at ss, 1.62 V, 85 C, every cascode at least 96 mV and every source at least 100 mV,
+and X gives up at most 3.1 fC a move. X moves by a few millivolts between its three switches,
+because the MID switch is 1.6 times as wide as the output switches. Cell 0 reaches OUTB only when
 every cell is there, and cell 15 reaches OUT only in the decode beyond code 255, so their outer
-moves are bounds rather than moves of normal operation. Their charges are the smallest anyway.
+moves are bounds rather than moves of normal operation.
 
 .. table:: Each cell selected at slow_cold (ss, 1.62 V, 0 C), extracted array
 
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
    Cell  MID (V)  X on OUT (V)  X on MID (V)  X on OUTB (V)  Vdsat (mV)  Margin (mV)  C_X (fF)  Charge (fC)
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
-   0     1.015    0.557         0.491         0.552          174         350          20        1.32
-   1     0.961    0.594         0.539         0.589          155         267          48        2.61
-   2     0.932    0.602         0.552         0.598          152         229          60        3.00
-   3     0.912    0.606         0.554         0.603          152         206          82        4.25
-   4     0.898    0.609         0.559         0.606          152         186          84        4.14
-   5     0.887    0.608         0.562         0.606          154         171          105       4.81
-   6     0.881    0.609         0.565         0.608          154         162          110       4.83
-   7     0.877    0.608         0.565         0.607          155         157          115       4.94
-   8     0.877    0.607         0.565         0.608          155         157          115       4.94
-   9     0.881    0.608         0.565         0.609          154         162          110       4.83
-   10    0.887    0.606         0.562         0.608          154         171          105       4.81
-   11    0.898    0.606         0.559         0.609          152         186          84        4.14
-   12    0.912    0.603         0.554         0.606          152         206          82        4.25
-   13    0.932    0.598         0.552         0.602          152         229          60        3.00
-   14    0.961    0.589         0.539         0.594          155         267          48        2.61
-   15    1.015    0.552         0.491         0.557          174         350          20        1.32
+   0     0.992    0.637         0.636         0.633          106         250          18        0.06       
+   1     0.933    0.657         0.657         0.654          106         170          43        0.15       
+   2     0.901    0.602         0.607         0.599          129         165          60        0.50       
+   3     0.877    0.606         0.612         0.603          133         131          82        0.73       
+   4     0.861    0.609         0.616         0.606          133         112          84        0.79       
+   5     0.848    0.608         0.615         0.606          132         101          105       0.92       
+   6     0.840    0.609         0.615         0.608          131         95           110       0.77       
+   7     0.836    0.608         0.613         0.607          131         92           116       0.69       
+   8     0.836    0.607         0.613         0.608          131         92           116       0.69       
+   9     0.840    0.608         0.615         0.609          131         95           110       0.77       
+   10    0.848    0.606         0.615         0.608          132         101          105       0.92       
+   11    0.861    0.606         0.616         0.609          133         112          84        0.79       
+   12    0.877    0.603         0.612         0.606          133         131          82        0.73       
+   13    0.901    0.599         0.607         0.602          129         165          60        0.50       
+   14    0.933    0.654         0.657         0.657          106         170          43        0.15       
+   15    0.992    0.633         0.636         0.637          106         250          18        0.06       
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
 
 .. table:: Each cell selected at fast_hot (ff, 1.98 V, 85 C), extracted array
@@ -796,20 +786,117 @@ moves are bounds rather than moves of normal operation. Their charges are the sm
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
    Cell  MID (V)  X on OUT (V)  X on MID (V)  X on OUTB (V)  Vdsat (mV)  Margin (mV)  C_X (fF)  Charge (fC)
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
-   0     1.478    0.997         0.944         0.989          181         354          14        0.76
-   1     1.415    1.024         0.957         1.017          174         284          38        2.59
-   2     1.381    1.049         0.970         1.041          174         237          48        3.80
-   3     1.357    1.053         0.972         1.045          176         210          68        5.49
-   4     1.341    1.053         0.980         1.046          175         187          67        4.88
-   5     1.329    1.051         0.980         1.046          178         171          86        6.05
-   6     1.322    1.050         0.978         1.047          184         160          89        6.40
-   7     1.317    1.049         0.976         1.048          187         154          94        6.88
-   8     1.317    1.048         0.976         1.049          187         154          94        6.88
-   9     1.322    1.047         0.978         1.050          184         160          89        6.40
-   10    1.329    1.046         0.980         1.051          178         171          86        6.05
-   11    1.341    1.046         0.980         1.053          175         187          67        4.88
-   12    1.357    1.045         0.972         1.053          176         210          68        5.49
-   13    1.381    1.041         0.970         1.049          174         237          48        3.80
-   14    1.415    1.017         0.957         1.024          174         284          38        2.59
-   15    1.478    0.989         0.944         0.997          181         354          14        0.76
+   0     1.458    1.079         1.067         1.071          118         272          15        0.17       
+   1     1.389    1.109         1.090         1.101          122         178          39        0.74       
+   2     1.352    1.049         1.033         1.041          148         170          50        0.78       
+   3     1.325    1.053         1.028         1.045          162         135          70        1.75       
+   4     1.306    1.053         1.026         1.046          168         112          69        1.82       
+   5     1.292    1.051         1.029         1.046          156         106          88        1.94       
+   6     1.283    1.050         1.028         1.047          151         104          91        2.06       
+   7     1.278    1.049         1.026         1.048          149         103          96        2.17       
+   8     1.278    1.048         1.026         1.049          149         103          96        2.17       
+   9     1.283    1.047         1.028         1.050          151         104          91        2.06       
+   10    1.292    1.046         1.029         1.051          156         106          88        1.94       
+   11    1.306    1.046         1.026         1.053          168         112          69        1.82       
+   12    1.325    1.045         1.028         1.053          162         135          70        1.75       
+   13    1.352    1.041         1.033         1.049          148         170          50        0.78       
+   14    1.389    1.101         1.090         1.109          122         178          39        0.74       
+   15    1.458    1.071         1.067         1.079          118         272          15        0.17       
    ====  =======  ============  ============  =============  ==========  ===========  ========  ===========
+
+MID's effective capacitance
+---------------------------
+
+MID's effective capacitance is Im(Y)/ω of the admittance that a unit AC current into MID sees, with
+dalsine_datapath held at a static code with the retiming latches open (benches/midcap.sp, 2 to
+200 MHz, taken at 20 MHz, where it moves by under 1% over a decade). It includes the selected cell's
+X node wherever the MID switch lets X follow MID. The figures come from ``make midcap`` on commit
+488bead (schematic steering and divider with the drawn array's extraction), with cells 0, 7 and 15
+selected at sub-steps 0, 8 and 15.
+
+.. list-table:: Largest of cells 0, 7 and 15, and MID's level with cells 0 and 7
+   :header-rows: 1
+
+   * - Corner
+     - Sub-step 0 (fF)
+     - Sub-step 8 (fF)
+     - Sub-step 15 (fF)
+     - MID, cell 0 / cell 7 (V)
+   * - tt
+     - 250.5
+     - 250.5
+     - 250.5
+     - 1.216 / 1.053
+   * - slow_cold
+     - 257.3
+     - 257.3
+     - 257.3
+     - 0.992 / 0.836
+   * - fast_hot
+     - 243.5
+     - 243.5
+     - 243.5
+     - 1.458 / 1.278
+
+The budget of 300 fF holds at every corner, and the sub-step no longer moves the figure: before
+the repair cell 7 gave 231 fF at sub-step 0 and 338 fF at sub-step 15 at slow_cold, because its
+triode MID switch let X7 follow MID. MID moves by 155 to 180 mV between cells 0 and 7, so 40 to
+44 fC pass through the divider when the segment changes between them.
+
+Drain currents of each transfer
+-------------------------------
+
+The crossing_units bench plays the crossing bench's 80 words with every steering switch's and
+divider unit's drain current saved (ngspice's device currents, a 20 ps largest step). For each move
+it takes the time at which the arriving switch's current rises through half the moved current and
+the time at which the leaving one's falls through it; the overlap is the first less the second, so
+a negative overlap breaks before it makes. The dip is how far the sum of the cell's or unit's
+switch currents falls below the moved current. Each figure is the worst over the moves of its kind.
+The figures come from ``make units`` on commit 488bead.
+
+.. list-table:: Worst overlap (ps) and dip (%) by kind of move
+   :header-rows: 1
+
+   * - Move
+     - tt
+     - slow_cold
+     - fast_hot
+   * - unit to OUT
+     - −138 / 100
+     - −177 / 100
+     - −125 / 100
+   * - unit to OUTB
+     - −162 / 76
+     - −184 / 53
+     - −143 / 89
+   * - cell OUT to MID
+     - −31 / 43
+     - −39 / 44
+     - −40 / 49
+   * - cell OUT to OUTB
+     - −23 / 33
+     - −37 / 36
+     - −19 / 33
+   * - cell MID to OUT
+     - −16 / 34
+     - −35 / 37
+     - −3 / 28
+   * - cell MID to OUTB
+     - −20 / 30
+     - −32 / 34
+     - −8 / 23
+   * - cell OUTB to OUT
+     - −34 / 47
+     - −45 / 49
+     - −28 / 42
+   * - cell OUTB to MID
+     - −39 / 56
+     - −46 / 59
+     - −42 / 57
+
+Every kind still breaks before it makes. The units' worst cases are moves made while MID changes
+cell, when the cell leaving MID lets go before the one joining it takes over and MID's current
+itself dips, so the units' currents fall together whatever their gates do. Against commit b022c8f
+(crossing_units at tt, 64 words after 4), the cells' worst overlaps went from −10 to −69 ps to
+−16 to −39 ps and their dips from 28 to 82% to 30 to 56%. The units' make-before-break is open
+(design note "The MID path").

@@ -42,8 +42,8 @@ Fix
   together, and GO and GB each hang one equal driver from it.
 
 With every cell on MID in turn the MID switch keeps at least 50 mV of Vds over its Vdsat at every
-corner and crossed corner, X gives up at most about 2 fC a move, and MID's effective capacitance is
-240 to 252 fF at every sub-step (Verification records, MID path operating points and MID's effective
+corner and crossed corner, X gives up at most 3.1 fC a move, and MID's effective capacitance is
+244 to 257 fF at every sub-step (Verification records, MID path operating points and MID's effective
 capacitance).
 
 Attempts
@@ -145,10 +145,10 @@ and holds 0.11 of the 0.25 now. Cell moves explain 3 to 4% of what is left. The 
 0.47 mV·ns, is in no term of the split and changed little, so the aim of 0.4 mV·ns is met at
 fast_hot only.
 
-Three findings are still open. Judged from the drain currents, a divider unit still breaks before it
-makes, by about 17 ps within a segment at tt and by more when MID changes cell, since MID's current
-itself dips while the cell changes (Verification records, Drain currents of each transfer). The
+Three findings are still open. Judged from the drain currents, every kind of move still breaks
+before it makes: the cells by 16 to 46 ps and the units by up to 184 ps, the units' worst when MID
+changes cell and MID's current itself dips (Verification records, Drain currents of each transfer). The
 units' gates lift MID when many units move at once, because nothing cancels their gate charge. MID
 still swings by 155 to 180 mV between cells 0 and 7, about 10% more than before, so the charge that
-moves through the divider between segments is 39 to 43 fC against about 44 fC before. A reduced
+moves through the divider between segments is 40 to 44 fC against about 44 fC before. A reduced
 gate swing on the units, or gate-charge dummies, would address the last two.
