@@ -98,7 +98,7 @@ Results
 Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low). "Extracted" marks a bench that holds the drawn array's extraction with every
 other block as schematic with estimated wire loads; "schematic" one without the array; "model" the
-error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit b5df7e7, the model's with 20
+error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit 3850bdc, the model's with 20
 mismatch samples at each corner, except the noise estimate, the FS range and the flow's area and
 power, which name their own runs.
 
@@ -114,28 +114,28 @@ power, which name their own runs.
      - Run, kind
    * - SFDR, 20.5 MHz tone, calibrated
      - ≥ 45 dB
-     - 54.8 dB
-     - 52.3 dB
-     - 55.9 dB
+     - 57.2 dB
+     - 56.1 dB
+     - 57.1 dB
      - top, extracted
    * - SFDR, worst of 20 calibrated mismatch runs
      - ≥ 45 dB
-     - 55.5 dB
-     - 52.6 dB
-     - 56.0 dB
+     - 54.7 dB
+     - 54.7 dB
+     - 55.7 dB
      - model
    * - SFDR without mismatch
      - ≥ 45 dB at tt
-     - 59.5 dB
-     - 57.1 dB
-     - 59.7 dB
+     - 59.3 dB
+     -
+     -
      - model
    * - model against transistors, SFDR
      - ≤ 3 dB at tt
-     - 4.7 dB
-     - 4.8 dB
-     - 3.8 dB
-     - model, top; not met
+     - 2.1 dB
+     -
+     -
+     - model, top
    * - steps within 1.5% after trim
      - 19 of 20 at slow_cold
      - 20 of 20
@@ -144,9 +144,9 @@ power, which name their own runs.
      - model
    * - worst step error after trim, of 20
      -
-     - 1.05%
-     - 1.44%
-     - 0.98%
+     - 1.03%
+     - 1.31%
+     - 1.29%
      - model
    * - READY after reset
      - ≤ 200 cycles
@@ -156,14 +156,32 @@ power, which name their own runs.
      - top, extracted
    * - full-scale step settled to 0.5%
      - ≤ 3 ns
-     - 1.14 ns
-     - 1.69 ns
-     - 1.21 ns
+     - 1.00 ns
+     - 1.51 ns
+     - 0.87 ns
      - step, extracted
+   * - step 0 to 128 and back, settled to 0.5%
+     - ≤ 3 ns (own row)
+     - 1.38 ns
+     - 1.75 ns
+     - 1.26 ns
+     - step, extracted
+   * - rise against fall delay, 64 tone steps
+     - ≤ 30 ps (own row)
+     - 17 ps
+     - 22 ps
+     - 23 ps
+     - crossing, extracted
+   * - transient residual, 64 tone steps, rms
+     - 0.4 mV·ns aimed
+     - 0.49 mV·ns
+     - 0.64 mV·ns
+     - 0.47 mV·ns
+     - crossing, extracted
    * - worst interpolated sub-step, DC
      - ≤ 0.5 sub-step at slow_cold
      -
-     - 0.028
+     - 0.030
      -
      - substep, extracted
    * - comparator trip point, worst of 20
@@ -174,9 +192,9 @@ power, which name their own runs.
      - cmp, schematic
    * - power playing the tone
      - ≤ 18 mW at tt
-     - 9.01 mW
-     - 7.54 mW
-     - 10.50 mW
+     - 9.06 mW
+     -
+     -
      - top, extracted
    * - untrimmed step error, worst of 20
      - ≤ 4%
@@ -197,10 +215,10 @@ power, which name their own runs.
      -
      - flow, slow and fast Liberty with 5% derate
 
-The error model reads 3.8 to 4.8 dB above the transistors on the tone, so its SFDR over mismatch is
-optimistic by about that much (design note "Model against the transistors"). The stretch rows are
-printed but gate nothing: 50 dB of model SFDR is met at every corner, and steps within 0.75% hold in
-12, 8 and 11 runs of 20.
+The error model reads 2.1 dB above the transistors on the tone at tt, within the 3 dB goal, so its
+SFDR over mismatch is optimistic by about that much (design note "Model against the transistors").
+The stretch rows are printed but gate nothing: 50 dB of model SFDR is met at every corner, and steps
+within 0.75% hold in 15, 9 and 9 runs of 20.
 
 Noise
 -----
@@ -221,7 +239,8 @@ The tone at typical and at the worst corner, from the top bench's records in CI 
 .. image:: top_slow_cold.png
 
 Each step's error with every trim at code 8 and after the search, at slow_cold over 20 mismatch
-runs (model, ``make fs_sweep`` at FS = 160):
+runs (model, ``signoff sim signoff/dalsine.toml model --corner slow_cold --samples 20 --at fs=160``
+on commit 488bead, whose MID path is the final one with a different VBC bias):
 
 .. image:: steps_slow_cold.png
 

@@ -175,7 +175,7 @@ open and are not in this table.
    * - S1
      - At ss, 1.62 V, 0 C with cell 7 on MID, MID was at 0.750 V and X7 at 0.669 V, so the MID switch had 81 mV against a Vdsat of 103 mV and ran in triode. X fell 59 mV whenever a cell joined MID and its 200 fF rode on MID, about 12 fC a move.
      - high
-     - The divider units sit in an isolated p-well tied to MID, which takes the body effect out of their threshold and lifts MID by 80 to 90 mV at slow_cold. The steering switches run at 45 µA/µm to OUT and OUTB, which lowers X, and the MID switches are 1.6 times as wide, so that X stays within 40 mV whether its switch drains into MID or into an output. VBC is lower so that the cascodes keep their margin with X near 0.55 V.
+     - The divider units sit in an isolated p-well tied to MID, which takes the body effect out of their threshold and lifts MID by 80 to 90 mV at slow_cold. The steering switches run at 45 µA/µm to OUT and OUTB, which lowers X, and the MID switches are 1.6 times as wide, so that X stays within 40 mV whether its switch drains into MID or into an output. VBC is lower so that the cascodes keep their margin with X near 0.6 V.
      - ``make midop`` at the three corners and the six crossed ones (Verification records, MID path operating points).
    * - S2
      - Divider units broke before they made when they moved to OUT, GB falling 73 ps before GO rose at slow_cold, while units moving to OUTB overlapped.
@@ -244,7 +244,7 @@ changed circuit.
    * - M1
      - At ss, 1.62 V, 85 C with cell 0 on MID, X0 fell to 0.504 V and the cascode had 131 mV against a Vdsat of 178 mV, in triode. Cells 0 and 15 had 9 to 14 mV of margin on OUT or OUTB.
      - medium
-     - VBC lowered further (the bias diode 1.7 µm wide), the switches of cells 0, 1, 14 and 15 at 25 µA/µm instead of 45, and the MID switches made 1.6 times as wide as the output switches, which lifts X on MID.
+     - VBC lowered further and made stiffer (62 µA into a diode of 3.4 µm), the switches of cells 0, 1, 14 and 15 at 25 µA/µm instead of 45, and the MID switches made 1.6 times as wide as the output switches, which lifts X on MID.
      - ``make midop`` at ss, 1.62 V, 85 C and the other corners.
    * - M2
      - Divider units broke before they made in both directions: with 15 units moving at ss, 1.62 V, 0 C both drain currents of unit 0 were zero at once and the units' sum fell to 22 µA of 365 µA.

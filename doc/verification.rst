@@ -615,7 +615,8 @@ clock. The resistor is close to the loop's characteristic impedance of 2.2 Ω an
 Both runs were made at tt on commit 488bead, ``make supply`` and ``signoff sim signoff/dalsine.toml
 top --corner tt`` (``build/supply/package_tt`` and ``build/supply/ideal_tt``), schematic with the
 drawn array's extraction. The ripple is v(VDD_IP) − v(VSS_IP) peak to peak over the 256 analysed
-samples, and the ground bounce v(VSS_IP) peak to peak against the board's ground.
+samples, and the ground bounce v(VSS_IP) peak to peak against the board's ground. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
+were not taken again after it.
 
 .. list-table:: Top testbench at tt
    :header-rows: 1
@@ -679,7 +680,8 @@ steering cells and the divider are schematic in both runs, which agree on the MI
 lowest X within 0.1 mV.
 
 The figures below come from ``make midop`` on commit 488bead, with the steering cells and the
-divider schematic. Each run took under a minute, most of it reading the models.
+divider schematic. Each run took under a minute, most of it reading the models. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
+were not taken again after it.
 
 .. list-table:: Worst figures over the 16 cells, the cascode and source from the schematic array
    :header-rows: 1
@@ -812,7 +814,8 @@ dalsine_datapath held at a static code with the retiming latches open (benches/m
 200 MHz, taken at 20 MHz, where it moves by under 1% over a decade). It includes the selected cell's
 X node wherever the MID switch lets X follow MID. The figures come from ``make midcap`` on commit
 488bead (schematic steering and divider with the drawn array's extraction), with cells 0, 7 and 15
-selected at sub-steps 0, 8 and 15.
+selected at sub-steps 0, 8 and 15. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
+were not taken again after it.
 
 .. list-table:: Largest of cells 0, 7 and 15, and MID's level with cells 0 and 7
    :header-rows: 1
@@ -852,7 +855,8 @@ it takes the time at which the arriving switch's current rises through half the 
 the time at which the leaving one's falls through it; the overlap is the first less the second, so
 a negative overlap breaks before it makes. The dip is how far the sum of the cell's or unit's
 switch currents falls below the moved current. Each figure is the worst over the moves of its kind.
-The figures come from ``make units`` on commit 488bead.
+The figures come from ``make units`` on commit 488bead. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
+were not taken again after it.
 
 .. list-table:: Worst overlap (ps) and dip (%) by kind of move
    :header-rows: 1

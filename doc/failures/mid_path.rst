@@ -36,8 +36,10 @@ Fix
   and 15), which lowers X, and the MID switches are 1.6 times as wide, which lifts X on MID by about
   as much as the drain shift lowers it. The drivers keep the sizes that they had for 10 µA/µm, so
   the gates switch fast.
-- VBC is lower (its diode 1.7 µm wide instead of 1 µm), so the cascodes stay saturated with X near
-  0.6 V.
+- VBC is lower, so the cascodes stay saturated with X near 0.6 V, and stiffer: its diode (3.4 µm in
+  two fingers) takes 62 µA instead of 31 µA, with 3.4 pF of decoupling instead of 1.7 pF. The
+  cascodes' gate-to-drain capacitance kicks VBC at every move, the cells follow it through their
+  sources, and with the lower VBC that moved the cells' current with the segment.
 - Each unit's latch is written on both sides with a weak forward inverter, so both sides move
   together, and GO and GB each hang one equal driver from it.
 
@@ -51,9 +53,11 @@ Attempts
 
 Each attempt was run with ``signoff sim signoff/dalsine.toml top`` and ``crossing`` at the three
 corners on the circuit of that attempt, schematic steering and divider with the drawn array's
-extraction. The first three circuits were not committed; the fourth is commit 8a2d589 and the fifth
-commit ecf79af. The crossing bench of the first four attempts led in with 4 words, that of the fifth
-with the top bench's 16 warm-up words.
+extraction. The first three circuits were not committed; the fourth is commit 8a2d589, the fifth
+ecf79af, the sixth 488bead and the seventh 46d10ff. The crossing bench of the first four attempts
+led in with 4 words, that of the later ones with the top bench's 16 warm-up words. The sixth's
+figures come from CI's run of commit 488bead on two cores, which was stopped before its faults and
+the array's configuration had run.
 
 .. list-table:: Top bench SFDR and crossing residual for each attempt
    :header-rows: 1
@@ -78,13 +82,26 @@ with the top bench's 16 warm-up words.
      - 0.50 / 0.67 / 0.47
    * - 5: as 4 with the diode at 1.7 µm and cells 0, 1, 14 and 15 at 25 µA/µm
      - 57.2 / 56.1 / 57.1
+     - 0.50 at tt
+   * - 6: as 5 with VBC's decoupling four times as large (6.8 pF)
+     - 57.1 / 56.1 / 57.1
+     - 0.49 / 0.65 / 0.47
+   * - 7: as 5 with VBC from twice the current (62 µA) and 3.4 pF of decoupling
+     - see README, Results
      - see What is left
 
-The fourth attempt met the aims of 57 dB at tt and 55 dB at every corner. The fifth keeps them and
-restores two margins that the fourth lost. With the diode at 1.9 µm the cells' current moved with
+The fourth attempt met the aims of 57 dB at tt and 55 dB at every corner. The later ones keep them
+and restore margins that the fourth lost. With the diode at 1.9 µm the cells' current moved with
 the segment by 0.22% across the model's path deck, over the 0.2% within which the model takes the
 bias as settled, and with it at 1.5 µm the cascode of cell 0 kept only 9 mV of margin at ss,
-1.62 V, 85 C. The settled transfer gives 61.1 to 61.3 dB. These tries were dropped:
+1.62 V, 85 C. The fifth attempt at 1.7 µm still failed that check in 8 of 40 mismatch runs of the
+model at tt and slow_cold (0.20 to 0.23%). The sixth passed it in every run (at most 0.11% at
+slow_cold), but in CI's run of commit 488bead its full-scale step at slow_cold settled in 5.4 ns
+against the 3 ns row: VBC, kicked by all sixteen cascodes at once, recovered with a time constant
+of tens of nanoseconds and left the output 1% high. The seventh halves VBC's impedance instead, and
+settles in 1.51 ns at slow_cold with at most 0.15% on the model's check (``signoff sim`` of step
+and of model with 20 samples at slow_cold). The settled transfer gives 61.1 to 61.3 dB. These tries
+were dropped:
 
 - Native (nfet_03v3_nvt) units lifted MID to 1.39 to 1.51 V at slow_cold, within 0.1 V of the
   outputs, where the units leave saturation.
@@ -105,8 +122,9 @@ What is left
 The crossing bench splits its own residual by what moves in each step (model/crossing.py,
 residual_split: a least-squares fit over the 64 steps, adding the units moved by direction and
 MID's current change, then an area for each kind of cell move weighted by the cell's current).
-The figures below come from the crossing bench at the three corners on commit 32a6c21, against the
-same split of commit b022c8f's circuit.
+The figures below come from the crossing bench at the three corners in CI's run of commit 488bead,
+whose MID path is the final one with a different VBC bias, against the same split of commit
+b022c8f's circuit.
 
 .. list-table:: rms residual after each set of terms (mV·ns)
    :header-rows: 1
@@ -127,23 +145,23 @@ same split of commit b022c8f's circuit.
      - 0.61
      - 0.36
      - 0.33
-   * - 32a6c21 tt
-     - 0.50
-     - 0.37
-     - 0.35
-   * - 32a6c21 slow_cold
-     - 0.67
+   * - 488bead tt
      - 0.49
+     - 0.38
+     - 0.36
+   * - 488bead slow_cold
+     - 0.65
      - 0.47
-   * - 32a6c21 fast_hot
+     - 0.45
+   * - 488bead fast_hot
      - 0.47
-     - 0.32
      - 0.31
+     - 0.30
 
 The repair took most of the units' and MID's share: at tt it held 0.34 (mV·ns)² of the 0.52 before,
-and holds 0.11 of the 0.25 now. Cell moves explain 3 to 4% of what is left. The remainder, 0.31 to
-0.47 mV·ns, is in no term of the split and changed little, so the aim of 0.4 mV·ns is met at
-fast_hot only.
+and holds 0.10 of the 0.24 now. Cell moves explain 2 to 4% of what is left. The remainder, 0.30 to
+0.45 mV·ns, is in no term of the split and changed little, so the aim of 0.4 mV·ns is missed at
+every corner (0.47 to 0.65 mV·ns).
 
 Three findings are still open. Judged from the drain currents, every kind of move still breaks
 before it makes: the cells by 16 to 46 ps and the units by up to 184 ps, the units' worst when MID

@@ -17,38 +17,50 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone of commit b5df7e7 (`make check`);
-later commits changed documents only. The array is drawn, and every bench that holds it simulates its
-extraction (Cells and bias reference, Extraction); every other block is schematic, with estimated
-wire loads, and the logic is co-simulated where the bench has it. The comparator and shape rows hold
-20 mismatch samples at each corner, and the worst sample is given. The model rows come from the
-error model of block runs at each corner over 20 mismatch samples (Error model), the logic's rows
-from its testbench and the stock OpenROAD flow (Logic). The full table, with the noise estimate and
-the curves, is in the datasheet (doc/datasheet.rst).
+The figures below come from CI's whole `signoff run` on a clean clone of commit 3850bdc (`make check`,
+8 cores); later commits changed documents only. The array is drawn, and every bench that holds it
+simulates its extraction (Cells and bias reference, Extraction); every other block is schematic,
+with estimated wire loads, and the logic is co-simulated where the bench has it. The comparator and
+shape rows hold 20 mismatch samples at each corner, and the worst sample is given. The model rows
+come from the error model of block runs at each corner over 20 mismatch samples (Error model), the
+logic's rows from its testbench and the stock OpenROAD flow (Logic). The full table, with the noise
+estimate and the curves, is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
-| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 54.8 dB | 52.3 dB | 55.9 dB | top |
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 57.2 dB | 56.1 dB | 57.1 dB | top |
 | READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
-| Power playing the tone | ≤ 18 mW at tt | 9.01 mW | 7.54 mW | 10.50 mW | top |
-| Full-scale step settled to 0.5% | ≤ 3 ns | 1.14 ns | 1.69 ns | 1.21 ns | step |
-| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.028 | | substep |
+| Power playing the tone | ≤ 18 mW at tt | 9.06 mW | | | top |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.00 ns | 1.51 ns | 0.87 ns | step |
+| Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
 | Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
-| Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.56% | 1.77% | 1.98% | shape |
-| SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 55.5 dB | 52.6 dB | 56.0 dB | model |
-| SFDR without mismatch (model) | ≥ 45 dB at tt | 59.5 dB | 57.1 dB | 59.7 dB | model |
-| Model against the transistors, SFDR | ≤ 3 dB at tt | 4.7 dB, not met | 4.8 dB | 3.8 dB | model, top |
+| Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | see below | | | shape |
+| SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 54.7 dB | 54.7 dB | 55.7 dB | model |
+| SFDR without mismatch (model) | ≥ 45 dB at tt | 59.3 dB | | | model |
+| Model against the transistors, SFDR | ≤ 3 dB at tt | 2.1 dB | | | model, top |
 | Runs with every step within 1.5% after trim (model) | ≥ 19 of 20 at slow_cold | 20 of 20 | 20 of 20 | 20 of 20 | model |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | Flow violations, worst setup and hold slack (slow and fast Liberty, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 0.142 ns, 0.106 ns | | | flow |
 | Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
 | CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
+| Rise against fall delay, 64 tone steps (own row) | ≤ 30 ps | 17 ps | 22 ps | 23 ps | crossing |
+| Step 0 to 128 and back, the one that moves MID most, settled to 0.5% (own row) | ≤ 3 ns | 1.38 ns | 1.75 ns | 1.26 ns | step |
+| SFDR aim (printed) | ≥ 57 dB at tt, ≥ 55 dB | met | met | met | top |
+| Transient residual of 64 tone steps, rms (printed against the aim) | ≤ 0.4 mV·ns | 0.49 mV·ns | 0.64 mV·ns | 0.47 mV·ns | crossing |
 
-The shape row's configuration runs its 20 samples at tt; the slow_cold and fast_hot figures come from
-`signoff sim signoff/dalsine_array.toml shape --samples 20` at those corners. The settled transfer
-(the mean of the last quarter of each sample) gives 61.5 dB at every corner, so the dynamic error
-still costs 6 to 9 dB; the aim of 55 dB at every corner is met at fast_hot only (design note
-"Transient at every segment boundary").
+The worst step after trim is 1.03%, 1.31% and 1.29% at tt, slow_cold and fast_hot, and 15, 9 and 9
+runs of 20 hold every step within 0.75% (the stretch row). The settled transfer (the mean of the
+last quarter of each sample) gives 61.1 to 61.3 dB, so the dynamic error still costs 4 to 5 dB, from
+6 to 9 dB before the MID path was repaired (design note "The MID path"). The MID path's own figures,
+with the runs that made them, are in the verification records: the MID switch keeps at least 53 mV
+over its Vdsat and X gives up at most 3.1 fC a move at every corner and crossed corner (MID path
+operating points), MID's effective capacitance is 244 to 257 fF (MID's effective capacitance), the
+tone loses nothing through a package of 1 nH bond wires (Supply through the package), and judged
+from the drain currents every move still breaks before it makes (Drain currents of each transfer),
+which stays on the pending list.
+
+The shape row's configuration (signoff/dalsine_array.toml) runs its 20 samples at tt, where the
+worst untrimmed step error is SHAPE_TT in CI's run.
 
 READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one
 that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8
@@ -66,13 +78,14 @@ the three corners and the four crossed ones, and each branch's share within 0.2%
 the selected cell and branch load the comparator, its trip point lies within −184 to +301 nA of
 balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`signoff sim ... cmp_core`,
 extracted array, Replica and
-comparator reference, Verification).
+comparator reference, Verification). The calibration sweep, the tracking and cmp_core figures in
+this paragraph come from runs before the MID path was repaired, which lowered VBC and changed the
+steering switches, and were not taken again.
 
-The error model reads 3.8 to 4.8 dB above the top bench on the tone. Its levels alone agree within
-1 dB with the top bench's settled transfer, but the transient of each sample holds about 0.6 mV·ns
-rms that its crossing terms do not carry, so the goal of 3 dB at tt is on the pending list with
-three recorded attempts (design note "Model against the transistors"). Its worst SFDR over mismatch
-is therefore optimistic by about that much.
+The error model reads 2.1 dB above the top bench on the tone at tt (59.3 against 57.2 dB), within
+the goal of 3 dB, since the repaired MID path left less transient in each sample than the model's
+terms leave out. Its worst SFDR over mismatch is still optimistic by about that much (design note
+"Model against the transistors").
 
 ![tone at typical](doc/top_tt.png)
 
@@ -127,21 +140,23 @@ print no statistics, so their column gives the wall time of a sample from its ru
 
 | Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
 |---|---|---|---|---|---|
-| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,865 to 36,902 | 29.2 to 30.7 min | 75 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 508 ns: codes 0 to 255 and back, then 0 to 128 and back | 8,127 to 8,958 at 490 ns; 8,457 at slow_cold with the 0 to 128 step, against 8,127 without it | 7.7 to 8.1 min at 490 ns; 2.2 min at slow_cold with the 0 to 128 step against 2.0 to 2.3 min without it, run side by side on another machine | 25 min |
-| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 6,333 | 3.7 min | 15 min |
+| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,694 to 36,571 | 11.3 to 12.1 min | 75 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 508 ns: codes 0 to 255 and back, then 0 to 128 and back | 8,373 to 9,244 | 2.4 to 3.4 min | 25 min |
+| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 5,830 | 1.4 min | 15 min |
 | cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 22 s a sample (31 s at most) | 2 min |
 | shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
-| model | a cal deck (bias, extracted array, replica), the cmp bench and a path deck (bias, clock block, extracted array, steering cells 0 to 7, divider, load) in one ngspice process | 8 DC states, 6 comparisons, a 119 ns transient | about 2,000 | 58 s a run (41 to 77 s); 46.5 s alone | 4 min |
+| model | a cal deck (bias, extracted array, replica), the cmp bench and a path deck (bias, clock block, extracted array, steering cells 0 to 7, divider, load) in one ngspice process | 8 DC states, 6 comparisons, a 119 ns transient | 1,776 to 2,031 | 20 to 30 s of ngspice a run | 4 min |
 | logic | the RTL in Icarus with a behavioural analog side, and the reset test | six runs from reset, the 256 words and 92 reset points | | under 0.5 s alone | 1 min |
 | flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
 | track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
 | calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
-| crossing | dalsine_core with the decoded inputs from bench sources, output load; crossing_units the same with every switch's drain current and a 20 ps largest step | 275 ns: 4 lead-in words, then the top bench's first 64 analysed words, one a clock | 5,293 to 5,846; crossing_units 15,001 to 15,140 | 1.2 to 2.0 min with two runs at once, crossing_units 2.4 to 2.9 min; CI runs neither | 8 min, crossing_units 12 min |
+| crossing | dalsine_core with the decoded inputs from bench sources, output load; crossing_units the same with every switch's drain current and a 20 ps largest step | 323 ns: the top bench's 16 warm-up words, then its first 64 analysed words, one a clock | 6,226 to 6,849; crossing_units 17,619 to 17,786 (make units) | 1.6 to 2.2 min; crossing_units 2.1 to 3.7 min alone, not in CI | 8 min, crossing_units 12 min |
 | repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
 | cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
 | noise | dalsine_datapath at a static code with the retiming latches held open, output load | .noise from 1 kHz to 125 MHz, 3 operating points | | 14 s of wall time alone; no row uses it, CI does not run it | 2 min |
-| midcap | dalsine_datapath at a static code with the retiming latches held open, output load, an AC current into MID | cells 0, 7 and 15 selected at sub-step 8, an operating point and AC from 2 to 200 MHz each | | 10 to 15 s alone, 1 s of it analysis; no row uses it, CI does not run it | 2 min |
+| midcap | dalsine_datapath at a static code with the retiming latches held open, output load, an AC current into MID | cells 0, 7 and 15 selected at one sub-step (make midcap runs 0, 8 and 15), an operating point and AC from 2 to 200 MHz each | | 11 to 12 s alone, 1 s of it analysis; no row uses it, CI does not run it | 2 min |
+| midop | dalsine_datapath at DC with the retiming latches held open, output load, AC probes on the X nodes | 18 operating points and AC at each X (make midop runs it twice a corner at nine corners) | | under a minute a run, most of it reading the models; not in CI | 4 min |
+| top_supply | the top bench with VDD and VSS through the package | as top | 106,824 | 26.6 min alone (make supply); not in CI | 75 min |
 
 `bash .ci/run` on that clean clone took 41.9 minutes of wall time and 231 minutes of CPU on 8 cores
 (`/usr/bin/time`), against 30.0 and 124 minutes before the model, the logic's benches and the flow.
