@@ -198,9 +198,9 @@ power, which name their own runs.
      - top, extracted
    * - untrimmed step error, worst of 20
      - ≤ 4%
-     - 1.56%
-     - 1.77%
-     - 1.98%
+     - 1.52%
+     -
+     -
      - shape, extracted
    * - output noise, code 128 (estimate)
      -

@@ -34,7 +34,7 @@ estimate and the curves, is in the datasheet (doc/datasheet.rst).
 | Full-scale step settled to 0.5% | ≤ 3 ns | 1.00 ns | 1.51 ns | 0.87 ns | step |
 | Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
 | Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
-| Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | see below | | | shape |
+| Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.52% | | | shape |
 | SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 54.7 dB | 54.7 dB | 55.7 dB | model |
 | SFDR without mismatch (model) | ≥ 45 dB at tt | 59.3 dB | | | model |
 | Model against the transistors, SFDR | ≤ 3 dB at tt | 2.1 dB | | | model, top |
@@ -60,7 +60,7 @@ from the drain currents every move still breaks before it makes (Drain currents 
 which stays on the pending list.
 
 The shape row's configuration (signoff/dalsine_array.toml) runs its 20 samples at tt, where the
-worst untrimmed step error is SHAPE_TT in CI's run.
+worst untrimmed step error is 1.52% in CI's run; slow_cold and fast_hot were not run for this commit.
 
 READY counts CLK_CAL rising edges from the first after RST_N rises, that edge included, to the one
 that raises READY: two reset-synchroniser cycles, 16 for the bias, 9 for each of the 16 cells and 8
@@ -158,15 +158,19 @@ print no statistics, so their column gives the wall time of a sample from its ru
 | midop | dalsine_datapath at DC with the retiming latches held open, output load, AC probes on the X nodes | 18 operating points and AC at each X (make midop runs it twice a corner at nine corners) | | under a minute a run, most of it reading the models; not in CI | 4 min |
 | top_supply | the top bench with VDD and VSS through the package | as top | 106,824 | 26.6 min alone (make supply); not in CI | 75 min |
 
-`bash .ci/run` on that clean clone took 41.9 minutes of wall time and 231 minutes of CPU on 8 cores
-(`/usr/bin/time`), against 30.0 and 124 minutes before the model, the logic's benches and the flow.
-Run again on a clean clone of commit cf9e0fe, which changed documents only, with the whole run held
-to two cores (`taskset -c 0,1`, which signoff takes as its core count), CI passed in 115.6 minutes of
-wall time and 212 minutes of CPU. That is within the 120 minutes that a 2-core machine is allowed,
-with little margin, and the 30 minutes that CI aims at on 8 cores are missed.
-The model runs 61 times for its rows and 20 more for the replica-width fault. Eight simulations at
-once make each one slower on this machine: the top runs took 29.2 to 30.7 CPU minutes here against
-25.1 to 25.7 in the CI run before, with the same time points.
+`bash .ci/run` on a clean clone of commit 3850bdc, with a copy of the shared folder beside it, CI=true
+and an empty HOME, passed in 16.3 minutes of wall time and 94 minutes of CPU on this machine's 8 cores
+(`/usr/bin/time`): 446 tests, SIGNOFF PASS on signoff/dalsine.toml and signoff/dalsine_array.toml,
+and SIGNOFF OPEN on signoff/dalsine_switching.toml, whose block is not drawn yet. The top runs took
+11.3 to 12.1 CPU minutes here, against 29.2 to 30.7 in the run of commit b5df7e7 on another machine
+of the project's kind, so this machine is about 2.5 times as fast for this work.
+CI held to two cores was not measured for this commit. A run of commit 488bead held to two cores
+(`taskset -c 0,1`) was stopped after 94 minutes, once its step row had failed, with its faults and
+the array's configuration still to run, while other simulations ran on the other six cores.
+At 94 CPU minutes here, two cores need at least 47 minutes of wall time on this machine. Scaled to
+the slowest machine of the project's kind (52 CPU minutes a top run against 11.7 here) that is about
+420 CPU minutes, or 210 minutes on two cores, well over the 120 minutes that CI is allowed, so CI's
+cost on two cores is on the pending list.
 
 The plan's ledger is held for the top bench's time points, the substep bench, the cmp samples and
 the shape row. It is missed for the model, 46.5 s a run alone against 30 s (design note "Model over
