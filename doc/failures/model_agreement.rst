@@ -50,3 +50,7 @@ also carries only eight of the sixteen MID switches, so its charge is about half
 The goal stays on the pending list with its best figure, 4.7 dB at tt. The rows that the model
 judges (step errors and the worst SFDR over mismatch) hold at every corner, and the model reads
 optimistic against the transistors by 3.8 to 4.8 dB, which the datasheet states beside its SFDR.
+
+After the MID path was repaired (design note "The MID path"), CI's run of commit 3850bdc gives
+59.3 dB from the model and 57.2 dB from the transistors at tt, 2.1 dB apart, within the goal. The
+model was not changed, so the gap closed on the transistors' side.

@@ -83,8 +83,8 @@ this paragraph come from runs before the MID path was repaired, which lowered VB
 steering switches, and were not taken again.
 
 The error model reads 2.1 dB above the top bench on the tone at tt (59.3 against 57.2 dB), within
-the goal of 3 dB, since the repaired MID path left less transient in each sample than the model's
-terms leave out. Its worst SFDR over mismatch is still optimistic by about that much (design note
+the goal of 3 dB. The model itself was not changed; the transistors came closer to it once the MID
+path was repaired. Its worst SFDR over mismatch is still optimistic by about that much (design note
 "Model against the transistors").
 
 ![tone at typical](doc/top_tt.png)
