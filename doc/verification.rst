@@ -813,9 +813,9 @@ MID's effective capacitance is Im(Y)/ω of the admittance that a unit AC current
 dalsine_datapath held at a static code with the retiming latches open (benches/midcap.sp, 2 to
 200 MHz, taken at 20 MHz, where it moves by under 1% over a decade). It includes the selected cell's
 X node wherever the MID switch lets X follow MID. The figures come from ``make midcap`` on commit
-488bead (schematic steering and divider with the drawn array's extraction), with cells 0, 7 and 15
-selected at sub-steps 0, 8 and 15. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
-were not taken again after it.
+b638b33 (schematic steering and divider with the drawn array's extraction), with cells 0, 7 and 15
+selected at sub-steps 0, 8 and 15; the run on commit 488bead, before VBC's bias changed, gave the
+same figures within 0.1 fF.
 
 .. list-table:: Largest of cells 0, 7 and 15, and MID's level with cells 0 and 7
    :header-rows: 1
@@ -855,8 +855,7 @@ it takes the time at which the arriving switch's current rises through half the 
 the time at which the leaving one's falls through it; the overlap is the first less the second, so
 a negative overlap breaks before it makes. The dip is how far the sum of the cell's or unit's
 switch currents falls below the moved current. Each figure is the worst over the moves of its kind.
-The figures come from ``make units`` on commit 488bead. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
-were not taken again after it.
+The figures come from ``make units`` on commit b638b33.
 
 .. list-table:: Worst overlap (ps) and dip (%) by kind of move
    :header-rows: 1
@@ -878,7 +877,7 @@ were not taken again after it.
      - −39 / 44
      - −40 / 49
    * - cell OUT to OUTB
-     - −23 / 33
+     - −22 / 32
      - −37 / 36
      - −19 / 33
    * - cell MID to OUT
@@ -892,7 +891,7 @@ were not taken again after it.
    * - cell OUTB to OUT
      - −34 / 47
      - −45 / 49
-     - −28 / 42
+     - −27 / 42
    * - cell OUTB to MID
      - −39 / 56
      - −46 / 59

@@ -164,7 +164,7 @@ and holds 0.10 of the 0.24 now. Cell moves explain 2 to 4% of what is left. The 
 every corner (0.47 to 0.65 mV·ns).
 
 Three findings are still open. Judged from the drain currents, every kind of move still breaks
-before it makes: the cells by 16 to 46 ps and the units by up to 184 ps, the units' worst when MID
+before it makes: the cells by up to 46 ps and the units by up to 184 ps, the units' worst when MID
 changes cell and MID's current itself dips (Verification records, Drain currents of each transfer). The
 units' gates lift MID when many units move at once, because nothing cancels their gate charge. MID
 still swings by 155 to 180 mV between cells 0 and 7, about 10% more than before, so the charge that
