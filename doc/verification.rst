@@ -679,9 +679,8 @@ schematic array (``--schematic --at schematic_array=1``) for the cascode and sou
 steering cells and the divider are schematic in both runs, which agree on the MID margin and the
 lowest X within 0.1 mV.
 
-The figures below come from ``make midop`` on commit 488bead, with the steering cells and the
-divider schematic. Each run took under a minute, most of it reading the models. Commit 46d10ff later doubled VBC's bias current and halved its added decoupling; these figures
-were not taken again after it.
+The figures below come from ``make midop`` on commit b638b33, with the steering cells and the
+divider schematic. Each run took under a minute, most of it reading the models.
 
 .. list-table:: Worst figures over the 16 cells, the cascode and source from the schematic array
    :header-rows: 1
@@ -708,53 +707,53 @@ were not taken again after it.
      - 92
      - 0.92
      - 0.598
-     - 192
-     - 100
+     - 193
+     - 99
    * - fast_hot (ff, 1.98 V, 85 C)
      - 103
-     - 2.17
+     - 2.19
      - 1.026
-     - 509
-     - 135
+     - 508
+     - 136
    * - ss, 1.98 V, 0 C
      - 121
      - 0.84
      - 0.917
-     - 490
-     - 113
+     - 491
+     - 112
    * - ff, 1.62 V, 85 C
      - 80
-     - 1.86
+     - 1.87
      - 0.693
-     - 194
-     - 122
+     - 193
+     - 123
    * - ss, 1.62 V, 85 C
      - 53
      - 1.60
      - 0.610
-     - 96
-     - 122
+     - 97
+     - 121
    * - ff, 1.98 V, 0 C
      - 133
-     - 3.12
+     - 3.13
      - 1.011
-     - 599
-     - 110
+     - 598
+     - 111
    * - ss, 1.62 V, 0 C, res and cap low
      - 92
      - 0.92
      - 0.598
-     - 192
-     - 100
+     - 193
+     - 99
    * - ff, 1.98 V, 85 C, res and cap high
      - 103
-     - 2.17
+     - 2.19
      - 1.026
-     - 509
-     - 135
+     - 508
+     - 136
 
 Every requirement holds at every corner. The MID switch keeps at least 53 mV over its Vdsat,
-the least at ss, 1.62 V, 85 C, every cascode at least 96 mV and every source at least 100 mV,
+the least at ss, 1.62 V, 85 C, every cascode at least 97 mV and every source at least 99 mV,
 and X gives up at most 3.1 fC a move. X moves by a few millivolts between its three switches,
 because the MID switch is 1.6 times as wide as the output switches. Cell 0 reaches OUTB only when
 every cell is there, and cell 15 reaches OUT only in the decode beyond code 255, so their outer
@@ -771,10 +770,10 @@ moves are bounds rather than moves of normal operation.
    3     0.877    0.606         0.612         0.603          133         131          82        0.73       
    4     0.861    0.609         0.616         0.606          133         112          84        0.79       
    5     0.848    0.608         0.615         0.606          132         101          105       0.92       
-   6     0.840    0.609         0.615         0.608          131         95           110       0.77       
-   7     0.836    0.608         0.613         0.607          131         92           116       0.69       
-   8     0.836    0.607         0.613         0.608          131         92           116       0.69       
-   9     0.840    0.608         0.615         0.609          131         95           110       0.77       
+   6     0.840    0.609         0.615         0.608          131         95           111       0.77       
+   7     0.836    0.608         0.613         0.607          131         92           116       0.70       
+   8     0.836    0.607         0.613         0.608          131         92           116       0.70       
+   9     0.840    0.608         0.615         0.609          131         95           111       0.77       
    10    0.848    0.606         0.615         0.608          132         101          105       0.92       
    11    0.861    0.606         0.616         0.609          133         112          84        0.79       
    12    0.877    0.603         0.612         0.606          133         131          82        0.73       
@@ -792,14 +791,14 @@ moves are bounds rather than moves of normal operation.
    1     1.389    1.109         1.090         1.101          122         178          39        0.74       
    2     1.352    1.049         1.033         1.041          148         170          50        0.78       
    3     1.325    1.053         1.028         1.045          162         135          70        1.75       
-   4     1.306    1.053         1.026         1.046          168         112          69        1.82       
-   5     1.292    1.051         1.029         1.046          156         106          88        1.94       
-   6     1.283    1.050         1.028         1.047          151         104          91        2.06       
-   7     1.278    1.049         1.026         1.048          149         103          96        2.17       
-   8     1.278    1.048         1.026         1.049          149         103          96        2.17       
-   9     1.283    1.047         1.028         1.050          151         104          91        2.06       
-   10    1.292    1.046         1.029         1.051          156         106          88        1.94       
-   11    1.306    1.046         1.026         1.053          168         112          69        1.82       
+   4     1.306    1.053         1.026         1.046          168         112          69        1.83       
+   5     1.292    1.051         1.029         1.046          156         106          88        1.95       
+   6     1.283    1.050         1.028         1.047          151         104          92        2.07       
+   7     1.278    1.049         1.026         1.048          149         103          97        2.18       
+   8     1.278    1.048         1.026         1.049          149         103          97        2.19       
+   9     1.283    1.047         1.028         1.050          151         104          92        2.07       
+   10    1.292    1.046         1.029         1.051          156         106          88        1.95       
+   11    1.306    1.046         1.026         1.053          168         112          69        1.83       
    12    1.325    1.045         1.028         1.053          162         135          70        1.75       
    13    1.352    1.041         1.033         1.049          148         170          50        0.78       
    14    1.389    1.101         1.090         1.109          122         178          39        0.74       
