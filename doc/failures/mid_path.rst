@@ -115,6 +115,10 @@ were dropped:
   moved both edges later and raised the residual at tt from 0.54 to 0.74 mV·ns.
 - The former units (2 µm at 0.5 µm, body at VSS) with switches at 60 µA/µm left the MID switch
   19 mV of margin at fast_hot and X 9.6 fC a move.
+- The crossing bench first led in with 4 words. On the fifth attempt's circuit its operating point
+  needed gmin stepping, the first latch write kicked the bias, and the first analysed steps at tt
+  carried up to 1.9 mV·ns of that recovery (residual 0.62 against 0.50 mV·ns). The bench now leads
+  in with the top bench's 16 warm-up words, as the top bench does.
 
 What is left
 ------------
