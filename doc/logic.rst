@@ -407,7 +407,7 @@ Flow
 ----
 
 The logic is placed and routed by the stock OpenROAD flow (ORFS) for the sky130hd platform.
-``flow/run.sh`` runs it from synthesis to the final report in a work folder outside the sources
+``flow/run.sh`` runs it from synthesis to the final report, without the GDS merge, in a work folder outside the sources
 (``build/flow`` for ``make flow``, the run folder for the flow bench), then times each corner
 alone. Yosys reads the four sources of ``dalsine_logic`` through its built-in slang frontend
 (``SYNTH_HDL_FRONTEND = slang``), so no conversion step is needed, and ``dalsine_cosim.sv`` is left
@@ -428,12 +428,23 @@ out. The flow's ``make lvs`` is not run.
      - 5%, ``set_timing_derate -early 0.95 -late 1.05`` in the SDC, on cell and net delays
    * - repair margins
      - setup 0.05 ns, hold 0.1 ns
+   * - cell padding in placement
+     - 1 site each side
+   * - detailed routing
+     - one access point a pin (``-min_access_points 1``)
+   * - static IR drop
+     - not analysed
    * - threads
-     - 2 (``NUM_CORES``)
+     - 1 (``NUM_CORES``)
 
 The core margin keeps the power grid's met4 stripe at the right core edge, with its via pads on
 met3, away from the met3 pins. With the platform's margin the router was left with 13 met3 spacing
 errors between VDD and those pins.
+
+Most of the flow's time went into pin access and the router's repair passes. One access point a pin
+and a site of padding beside each cell cut the flow bench from 153 to about 60 CPU seconds here, with
+no routing violation and the same slacks within 0.03 ns. A second thread shortens routing but adds
+to its CPU time, so the flow runs with one.
 
 The SDC (``flow/dalsine_logic.sdc``) is read by every step, so the derate is seen by the flow's own
 repair and reports. Port delays count from the clock pins, and once the tree is built the clocks

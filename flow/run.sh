@@ -23,15 +23,20 @@ work=$(cd "$work" && pwd)
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work"/sta_*
 cd "$work"
 
-# two threads, so the flow can share the machine with the simulations of a sign-off run
-export NUM_CORES="${NUM_CORES:-2}"
+# one thread, because a second one shortens the routing stages but adds to their CPU time, and the
+# flow shares the machine with the simulations of a sign-off run
+export NUM_CORES="${NUM_CORES:-1}"
 
 # the flow's python helpers would otherwise leave bytecode beside themselves in FLOW_HOME
 export PYTHONDONTWRITEBYTECODE=1
 
 # stock flow, synthesis to the final report
+# each stage group runs in one make, and the GDS is not merged
 make --no-print-directory --file="$FLOW_HOME/Makefile" \
-    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" synth
+make --no-print-directory --file="$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    do-floorplan do-place do-cts do-route do-finish
 
 # each corner alone on the routed design and its extraction, and power at typical
 results="$work/results/sky130hd/dalsine_logic/base"
