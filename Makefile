@@ -180,3 +180,11 @@ midop:
 	done; \
 	$(PYTHON) benches/midop_post.py --summary $(MIDOP_OUT) $(MIDOP_CORNERS) $(CROSSED_CORNERS) || status=1; \
 	exit $$status
+
+# the transient form's split on top records, fitted on alternate samples and scored on the others;
+# TOP_RECORDS holds a folder of top.txt for each corner
+TOP_RECORDS ?= build/signoff/dalsine/spec/top
+
+.PHONY: top_split
+top_split:
+	$(PYTHON) -m model.transient $(TOP_RECORDS) $(MID_CORNERS)

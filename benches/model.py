@@ -42,7 +42,7 @@ def simulate(folder, full_scale=160):
     header = decks.environment_file("SIGNOFF_HEADER")
     netlist = decks.environment_file("SIGNOFF_NETLIST")
     core = (ROOT / "spice" / "dalsine_core.spice").read_text()
-    (folder / "model_steering.inc").write_text(blocks.steering_lines(core))
+    (folder / "model_steering.inc").write_text(blocks.steering_lines(core, netlist.read_text()))
     for name, deck in DECKS.items():
         text = decks.with_blocks(deck, header, netlist)
         if name == "model_comparator.sp":

@@ -1,7 +1,7 @@
-model path testbench: cells 0 to 7 steered through words that cross segment boundaries
+model path testbench: cells 0 to 7 steered through words that cross segment boundaries, 8 to 15 on outb
 
 .include $ROOT/benches/model_codes.inc
-* the steering instances of cells 0 to 7, written from the core's netlist into the run folder
+* cells 0 to 7 whole and 8 to 15 as their switches alone, written from the netlists into the run folder
 .include model_steering.inc
 
 * supply, reference, bias, clock through 50 ohm
@@ -49,6 +49,9 @@ cpadn OUTB 0 1p
 rnearn OUTB VDD 50
 rfarn OUTB VDD 50
 
+* unit ac current into mid, open at dc
+iprobe 0 MID dc 0 ac 1
+
 * cal held at vpre
 ehold HOLD 0 VPRE 0 1
 vcal CAL HOLD 0
@@ -57,14 +60,29 @@ vcal CAL HOLD 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* no co-simulation here, so klu is safe; gear, since the pad's 25 ps pole rings under the
-* trapezoidal rule
+* no co-simulation here, so klu is safe; the trapezoidal rule, damped slightly so that the pad's
+* 25 ps pole does not ring
 option klu
-option method=gear
+option method=trap xmu=0.45
+option bypass=1
 save v(clk) v(out) v(outb) v(mid) i(vout) i(voutb) i(vx0) i(vx1) i(vx2) i(vx3) i(vx4) i(vx5) i(vx6) i(vx7)
-tran 0.1n 119.3n 0 0.5n
+
+* mid's admittance at the first word, every latch held
+op
+let level = v(mid)
+set mid_level = "$&level"
+ac dec 5 5meg 80meg
+let vreal = real(v(mid))
+let vimag = imag(v(mid))
+let vmid = $mid_level + 0*real(frequency)
+wrdata model_midac.txt vreal vimag vmid
+
+foreach hold $holds
+  alter $hold = 1e12
+end
+tran 0.1n $stop_time 0 0.5n
 let last = time[length(time) - 1]
-if last < 119.3n
+if last < $stop_least
   echo "error: transient stopped at $&last s"
   quit 1
 end

@@ -17,20 +17,24 @@ CORE = Path(__file__).resolve().parent.parent / "spice" / "dalsine_core.spice"
 STATE_CODES = (0, 1, 2, 4, 8, 8, 8, 8)
 CENTRE_CODE = 8
 
-# the path deck steers cells 0 to 7 and ties 8 to 15 to outb, which words up to 127 leave there; by
-# the array's symmetry the lower half's steps stand for the upper half's. The words step by the
-# tone's 42 codes and less, over zero to three boundaries, with the sub-step and the cell on mid
-# varied, so that the fit can tell the delay, the boundaries, the divider units and mid's charge apart.
-CROSSING_WORDS = (1, 43, 85, 127, 90, 48, 6, 40, 82, 124, 100, 58, 16, 30, 72, 114, 70, 28)
+# the path deck steers cells 0 to 7 and holds cells 8 to 15 on outb, so that mid carries all sixteen
+# mid switches; by the array's symmetry the lower half's steps stand for the upper half's. The words
+# put every cell 0 to 7 on mid and step by 4 to 40 codes over zero to three boundaries in both
+# directions; they were searched for the lowest condition number of the transient form's fit.
+CROSSING_WORDS = (69, 31, 1, 41, 7, 41, 62, 80, 103, 99, 127, 89, 100)
 MOVING_CELLS = tuple(range(CELLS // 2))
 OUTB_CELLS = tuple(range(CELLS // 2, CELLS))
 
+# mid's admittance is taken at the first word's state with every latch held through a bench
+# resistor, which the transient then opens
+HOLD_RESISTANCE = 1.0
+
 # one clock pulse writes the latches, then the clock stops while the bias settles from an operating
 # point that ngspice may have reached by stepping the sources
-CROSSING_LEAD = 2
+CROSSING_LEAD = 1
 CLOCK_PERIOD = tone.CLOCK_PERIOD
 CLOCK_DELAY = 1e-9
-SETTLE = 40e-9
+SETTLE = 2e-9
 CLOCK_HIGH = 1.9e-9
 EDGE = 100e-12
 LAUNCH_DELAY = 0.2e-9
@@ -97,40 +101,106 @@ def path_sources():
 
     # the latches are held at what the first clock pulse writes while the operating point is found:
     # a hint alone (nodeset) let some mismatch samples start with every switch of a cell off
-    first_below, first_selected, first_split = (bits[:, 0] for bits in (below, selected, split))
+    states = first_states(below, selected, split)
     nodes = []
-    for cell in MOVING_CELLS:
-        outb = not (first_below[cell] or first_selected[cell])
-        for latch, level in (("a", first_below[cell]), ("m", first_selected[cell]), ("b", outb)):
-            nodes += _latch(f"xsteer{cell}.{latch}", level)
-    for unit in range(SUBSTEPS):
-        nodes += _latch(f"xdivider.xu{unit}.f", first_split[unit])
+    for prefix, level in states:
+        nodes += _latch(prefix, level)
     for first in range(0, len(nodes), 4):
         lines.append(".ic " + " ".join(nodes[first:first + 4]))
+
+    holds = []
+    for index, (prefix, level) in enumerate(states):
+        holds.append(f"rhold{index}")
+        lines.append(f"rhold{index} {prefix}s {'HOLDH' if level else 'HOLDL'} {HOLD_RESISTANCE:g}")
+    lines += ["vholdh HOLDH 0 {vdd}", "vholdl HOLDL 0 0", ".control", "set holds = ("]
+    for first in range(0, len(holds), 8):
+        lines.append("+ " + " ".join(holds[first:first + 8]))
+    lines += ["+ )", f"set stop_time = {fine(STOP_TIME)}", f"set stop_least = {fine(STOP_TIME - 0.1e-9)}",
+              ".endc"]
     return "\n".join(lines) + "\n"
 
 
+def first_states(below, selected, split):
+    """Each latch's storage node and the level that the first word writes into it."""
+    states = []
+    for cell in MOVING_CELLS:
+        a, m = bool(below[cell][0]), bool(selected[cell][0])
+        states += [(f"xsteer{cell}.a", a), (f"xsteer{cell}.m", m), (f"xsteer{cell}.b", not (a or m))]
+    for unit in range(SUBSTEPS):
+        states.append((f"xdivider.xu{unit}.f", bool(split[unit][0])))
+    return states
+
+
 _STEER = re.compile(r"^(xsteer(\d+)) VDD VSS X\d+ A\d+ M\d+ CALSEL\d+ CKR CKRB OUT MID OUTB CAL dalsine_steer (.*)$")
+HELD_CELL = "model_steer_held"
+SWITCH_DRAINS = ("OUT", "MID", "OUTB", "CAL")
 
 
-def steering_lines(core_text):
-    """The moving cells' steering instances from the core's netlist, with a meter on each x node."""
+def held_cell(netlist_text):
+    """The steering cell cut down to its four switches on x, with the gates at the levels that hold
+    the cell on outb; it loads mid, out and outb as the whole cell does."""
+    lines = []
+    for line in netlist_text.splitlines():
+        line = line.split(";")[0]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    try:
+        start = next(index for index, line in enumerate(lines)
+                     if line.lower().startswith(".subckt ") and line.split()[1] == "dalsine_steer")
+    except StopIteration:
+        raise RecordError("netlist has no dalsine_steer subcircuit") from None
+    header = lines[start].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    if ports[:4] != ["VDD", "VSS", "X", "A"] or not set(SWITCH_DRAINS) <= set(ports):
+        raise RecordError(f"dalsine_steer has ports {' '.join(ports)}")
+
+    switches = {}
+    for line in lines[start + 1:]:
+        if line.lower().startswith(".ends"):
+            break
+        words = line.split()
+        if not words or not words[0].lower().startswith(("x", "m")) or len(words) < 6:
+            continue
+        drain, gate, source, body = words[1:5]
+        if "X" not in (drain, source):
+            continue
+        other = source if drain == "X" else drain
+        if other not in SWITCH_DRAINS or other in switches:
+            raise RecordError(f"dalsine_steer device {words[0]} joins X to {other}")
+        # a gate driven inside the cell goes to its static level; a port stays as it is
+        if gate not in ports:
+            gate = "VDD" if other == "OUTB" else "VSS"
+        switches[other] = " ".join([words[0], drain, gate, source, body] + words[5:])
+    missing = [name for name in SWITCH_DRAINS if name not in switches]
+    if missing:
+        raise RecordError(f"dalsine_steer has no switch from X to {', '.join(missing)}")
+    return "\n".join([" ".join([".subckt", HELD_CELL] + header[2:])]
+                     + [switches[name] for name in SWITCH_DRAINS] + [f".ends {HELD_CELL}"]) + "\n"
+
+
+def steering_lines(core_text, netlist_text):
+    """Every steering instance from the core's netlist, with a meter on each x node; cells 8 to 15
+    are held on outb by their switches alone."""
     found = {}
     for line in core_text.splitlines():
         if match := _STEER.match(line.strip()):
             found[int(match.group(2))] = match
-    missing = [cell for cell in MOVING_CELLS if cell not in found]
+    missing = [cell for cell in range(CELLS) if cell not in found]
     if missing:
         raise RecordError(f"core netlist has no steering instance for cells {missing}")
 
-    lines = []
-    for cell in MOVING_CELLS:
+    lines = [held_cell(netlist_text).rstrip("\n")]
+    for cell in range(CELLS):
         match = found[cell]
+        if cell in MOVING_CELLS:
+            select, name = f"A{cell} M{cell}", "dalsine_steer"
+        else:
+            select, name = "CALS CALS", HELD_CELL
         lines.append(f"vx{cell} XS{cell} X{cell} 0")
-        lines.append(f"{match.group(1)} VDD 0 XS{cell} A{cell} M{cell} CALS CKR CKRB OUTI MID OUTBI CAL "
-                     f"dalsine_steer {match.group(3)}")
-    for cell in OUTB_CELLS:
-        lines.append(f"vx{cell} OUTBI X{cell} 0")
+        lines.append(f"{match.group(1)} VDD 0 XS{cell} {select} CALS CKR CKRB OUTI MID OUTBI CAL "
+                     f"{name} {match.group(3)}")
     return "\n".join(lines) + "\n"
 
 

@@ -17,6 +17,12 @@ CAL_COLUMNS = ["i(vreplica)"] + [f"i(vcell{cell})" for cell in range(CELLS)]
 PATH_CELLS = blocks.MOVING_CELLS
 PATH_COLUMNS = (["time", "v(clk)", "v(out)", "v(outb)", "v(mid)", "i(vout)", "i(voutb)"]
                 + [f"i(vx{cell})" for cell in PATH_CELLS])
+MIDAC_COLUMNS = ["frequency", "vreal", "vimag", "vmid"]
+MIDAC_FREQUENCY = 20e6
+# the admittance stands for the charge only if it holds over the decade around 20 mhz
+MIDAC_FLATNESS = 0.05
+# the held state of the ac run must be the transient's first word
+MID_LEVEL_MATCH = 0.02
 TRIP_WINDOW = 0.8e-6
 COMPARATOR = re.compile(r"^(replica_ua|trip_ua) = (\S+)$", re.MULTILINE)
 EDGE_TOLERANCE = 0.5e-9
@@ -35,12 +41,13 @@ class Blocks:
     compliance: float            # relative change of a cell's output current a volt of its output
     split: np.ndarray            # share of the mid cell's current that reaches out, each sub-step
     mid_level: np.ndarray        # mid's voltage with each cell on it
-    mid_capacitance: float       # charge that mid takes a volt of its swing, fitted to the crossings
+    mid_capacitance: float       # charge that mid takes a volt of its swing, from its admittance
     resistance: float            # output voltage over output current, each side
     delay: dict                  # linear delay by direction, seconds
     area: dict                   # transient area per boundary crossed by direction, volt-seconds
     unit_area: dict              # transient area per divider unit moved to out, by direction
     output_cells: np.ndarray = None  # the same at the pins' fs, where it is not 160
+    condition: float = 1.0       # condition number of the crossing fit, columns scaled to unit length
 
 
 # cal deck
@@ -158,8 +165,9 @@ def mid_areas(words, mid_voltage, capacitance, resistance):
     return resistance * capacitance * step * (2 * share - 1)
 
 
-def crossing_terms(table, resistance):
-    """Delay, area per boundary and per divider unit by direction, and mid's charge, by least squares."""
+def crossing_terms(table, resistance, capacitance):
+    """Delay, area per divider unit and per boundary by direction, by least squares once mid's charge
+    is taken off."""
     time = table["time"]
     output = table["v(outb)"] - table["v(out)"]
     level = 0.5 * (table["v(clk)"].max() + table["v(clk)"].min())
@@ -174,27 +182,54 @@ def crossing_terms(table, resistance):
         raise MeasureError("a crossing step goes the wrong way for its words")
     mid = [measure.window_mean(time, table["v(mid)"], edge - crossing.LEVEL_SPAN, edge) for edge in edges]
     mid.append(measure.window_mean(time, table["v(mid)"], time[-1] - crossing.LEVEL_SPAN, time[-1]))
-    return fit_crossings(steps, areas, words, np.array(mid), resistance)
+    charge = mid_areas(words, np.array(mid), capacitance, resistance)
+    return fit_crossings(steps, areas - charge, words)
 
 
-def fit_crossings(steps, areas, words, mid_voltage, resistance):
-    rising = steps > 0
+def form_columns(steps, words):
+    """The transient form's columns a step, for each direction: delay, divider units moved and
+    boundaries crossed. An area a kind of cell move, weighted by the cell's current, is left out:
+    on the top bench's tone it lowered the held-out residual by 0.02 mV ns at most, and on the path
+    deck's few steps its six terms traded off against the delays and moved the tone's SFDR by
+    1.4 dB between solver settings."""
+    words = np.asarray(words)
+    rising = np.diff(words) > 0
+    units = np.diff(words % SUBSTEPS).astype(float)
     counts = np.abs(crossing.boundaries(words)).astype(float)
-    units = np.diff(np.asarray(words) % SUBSTEPS).astype(float)
-    charge = mid_areas(words, mid_voltage, 1.0, resistance)
     columns = []
     for chosen in (rising, ~rising):
-        columns += [np.where(chosen, -steps, 0), np.where(chosen, counts, 0), np.where(chosen, units, 0)]
-    matrix = np.column_stack(columns + [charge])
-    if rising.sum() < 4 or (~rising).sum() < 4:
-        raise MeasureError("each direction needs four steps for its delay, boundary and unit terms")
+        columns += [np.where(chosen, -steps, 0), np.where(chosen, units, 0), np.where(chosen, counts, 0)]
+    return np.column_stack(columns)
+
+
+def condition_number(matrix):
+    return float(np.linalg.cond(matrix / np.linalg.norm(matrix, axis=0)))
+
+
+def fit_crossings(steps, areas, words):
+    rising = np.diff(np.asarray(words)) > 0
+    if rising.sum() < 5 or (~rising).sum() < 5:
+        raise MeasureError("each direction needs five steps for its delay, unit and boundary terms")
+    matrix = form_columns(steps, words)
     solution, _, rank, _ = np.linalg.lstsq(matrix, areas, rcond=None)
     if rank < matrix.shape[1]:
         raise MeasureError("the crossing words leave the fit's terms collinear")
     delay = {"rise": float(solution[0]), "fall": float(solution[3])}
-    area = {"rise": float(solution[1]), "fall": float(solution[4])}
-    unit_area = {"rise": float(solution[2]), "fall": float(solution[5])}
-    return delay, area, unit_area, float(solution[6])
+    unit_area = {"rise": float(solution[1]), "fall": float(solution[4])}
+    area = {"rise": float(solution[2]), "fall": float(solution[5])}
+    return delay, unit_area, area, condition_number(matrix)
+
+
+def mid_capacitance(table, vdd_level):
+    """Mid's effective capacitance from its admittance, and mid's level in the held state."""
+    level = table["vmid"]
+    if not (level.min() == level.max() and 0 < level[0] < vdd_level):
+        raise RecordError(f"mid's level in the ac record is not one value between 0 and {vdd_level} V")
+    voltage = table["vreal"] + 1j * table["vimag"]
+    capacitance, spread = measure.node_capacitance(table["frequency"], voltage, MIDAC_FREQUENCY)
+    if spread > MIDAC_FLATNESS:
+        raise MeasureError(f"mid's capacitance moves {spread:.1%} within a decade around 20 MHz")
+    return capacitance, float(level[0])
 
 
 # the tone
@@ -286,6 +321,7 @@ def figures(blocks_):
         "area_fall_mvns": blocks_.area["fall"] * 1e12,
         "unit_area_rise_mvns": blocks_.unit_area["rise"] * 1e12,
         "unit_area_fall_mvns": blocks_.unit_area["fall"] * 1e12,
+        "fit_condition": blocks_.condition,
         "mid_capacitance_ff": blocks_.mid_capacitance * 1e15,
         "compliance_pct_v": 100 * blocks_.compliance,
         "resistance_ohm": blocks_.resistance,
@@ -308,9 +344,17 @@ def read_blocks(folder, log_text):
     table = read_table(folder / "model_path.txt", PATH_COLUMNS)
     if table["time"][-1] < blocks.STOP_TIME - 1e-12:
         raise RecordError(f"path record stops at {table['time'][-1]:.6g} s, before {blocks.STOP_TIME:.6g} s")
-    mid_ratio, compliance, split, mid_level, resistance = path_parameters(
-        word_levels(table), cells if output_cells is None else output_cells)
-    delay, area, unit_area, capacitance = crossing_terms(table, resistance)
+    playing_cells = cells if output_cells is None else output_cells
+    levels = word_levels(table)
+    mid_ratio, compliance, split, mid_level, resistance = path_parameters(levels, playing_cells)
+
+    capacitance, held_level = mid_capacitance(read_table(folder / "model_midac.txt", MIDAC_COLUMNS),
+                                              table["v(clk)"].max())
+    if abs(held_level - levels["v(mid)"][0]) > MID_LEVEL_MATCH:
+        raise MeasureError(f"mid sits at {held_level:.3f} V in the held state and at "
+                           f"{levels['v(mid)'][0]:.3f} V at the first word")
+    delay, unit_area, area, condition = crossing_terms(table, resistance, capacitance)
     return Blocks(cells=cells, branches=branches, trip=trip, mid_ratio=mid_ratio, compliance=compliance,
                   split=split, mid_level=mid_level, mid_capacitance=capacitance, resistance=resistance,
-                  delay=delay, area=area, unit_area=unit_area, output_cells=output_cells)
+                  delay=delay, area=area, unit_area=unit_area, output_cells=output_cells,
+                  condition=condition)

@@ -86,32 +86,60 @@ def test_mid_charge_follows_the_new_sub_step_and_mids_step():
     assert areas[1] == 0
 
 
-def test_the_fit_recovers_known_crossing_terms():
+def planted_crossings(truth):
     words = np.array(blocks.CROSSING_WORDS)
-    rng = np.random.default_rng(3)
     steps = np.diff(transfer.output_current(words)) * FULL_SCALE * 25.0
-    mid = 0.75 + 0.1 * rng.random(len(words))
-    truth = {"rise": (0.9e-9, 0.2e-12, 0.05e-12), "fall": (1.0e-9, -0.3e-12, 0.08e-12)}
-    capacitance = 400e-15
-    counts = np.abs(crossing.boundaries(words))
     units = np.diff(words % 16)
-    areas = np.array([-truth[name][0] * step + truth[name][1] * count + truth[name][2] * unit
-                      for step, count, unit, name in
-                      zip(steps, counts, units, np.where(steps > 0, "rise", "fall"))])
-    areas = areas + errors.mid_areas(words, mid, capacitance, 25.0)
-    delay, area, unit_area, fitted = errors.fit_crossings(steps, areas, words, mid, 25.0)
+    counts = np.abs(crossing.boundaries(words))
+    areas = np.array([-truth[name][0] * step + truth[name][1] * unit + truth[name][2] * count
+                      for step, unit, count, name in zip(steps, units, counts, np.where(steps > 0, "rise", "fall"))])
+    return steps, areas, words
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_fit_recovers_known_crossing_terms(order):
+    truth = {"rise": (0.9e-9, 0.05e-12, 0.3e-12), "fall": (1.0e-9, -0.08e-12, -0.4e-12)}
+    if order < 0:
+        truth = {"rise": truth["fall"], "fall": truth["rise"]}
+    delay, unit_area, area, condition = errors.fit_crossings(*planted_crossings(truth))
     for name in ("rise", "fall"):
         assert delay[name] == pytest.approx(truth[name][0], rel=1e-6)
-        assert area[name] == pytest.approx(truth[name][1], rel=1e-6)
-        assert unit_area[name] == pytest.approx(truth[name][2], rel=1e-6)
-    assert fitted == pytest.approx(capacitance, rel=1e-6)
+        assert unit_area[name] == pytest.approx(truth[name][1], rel=1e-6)
+        assert area[name] == pytest.approx(truth[name][2], rel=1e-6)
+    assert 1 < condition < 10
 
 
 def test_the_fit_refuses_words_that_leave_its_terms_collinear():
-    words = np.array([85, 127, 85, 127, 85, 127, 85, 127, 85])
+    words = np.array([85, 127, 85, 127, 85, 127, 85, 127, 85, 127, 85, 127, 85])
     steps = np.diff(words) * 1.1e-3
     with pytest.raises(MeasureError):
-        errors.fit_crossings(steps, -1e-9 * steps, words, np.full(len(words), 0.75), 25.0)
+        errors.fit_crossings(steps, -1e-9 * steps, words)
+
+
+def test_the_crossing_words_keep_the_fit_well_conditioned():
+    words = np.array(blocks.CROSSING_WORDS)
+    steps = np.diff(transfer.output_current(words)) * FULL_SCALE * 25.0
+    assert errors.condition_number(errors.form_columns(steps, words)) < 5
+    assert set(words // 16) == set(blocks.MOVING_CELLS)
+
+
+def midac_table(capacitance, conductance=1 / 280, level=1.05):
+    frequency = np.logspace(np.log10(5e6), np.log10(80e6), 7)
+    voltage = 1 / (conductance + 2j * np.pi * frequency * capacitance)
+    return {"frequency": frequency, "vreal": voltage.real, "vimag": voltage.imag,
+            "vmid": np.full(frequency.size, level)}
+
+
+@pytest.mark.parametrize("capacitance", [120e-15, 250e-15])
+def test_mids_capacitance_from_its_admittance(capacitance):
+    found, level = errors.mid_capacitance(midac_table(capacitance), 1.8)
+    assert found == pytest.approx(capacitance, rel=1e-9)
+    assert level == pytest.approx(1.05)
+
+
+def test_a_midac_record_without_a_level_fails():
+    with pytest.raises(RecordError):
+        errors.mid_capacitance(midac_table(250e-15, level=0.0), 1.8)
 
 
 # step errors after the replayed search
@@ -214,18 +242,41 @@ def test_an_unsettled_bias_fails_the_path_parameters():
 
 
 # decks
+STEER = (ROOT / "spice" / "dalsine_steer.spice").read_text()
+
+
 def test_steering_lines_take_the_cores_sizes():
     core = (ROOT / "spice" / "dalsine_core.spice").read_text()
-    lines = blocks.steering_lines(core)
+    lines = blocks.steering_lines(core, STEER)
     assert "xsteer7 VDD 0 XS7 A7 M7 CALS CKR CKRB OUTI MID OUTBI CAL dalsine_steer wsw=8.67" in lines
-    assert "vx15 OUTBI X15 0" in lines
+    # cells 8 to 15 stay on outb as their switches alone, their mid switches on mid
+    assert "xsteer15 VDD 0 XS15 CALS CALS CALS CKR CKRB OUTI MID OUTBI CAL model_steer_held wsw=1.54" in lines
+    assert lines.count(" MID OUTBI CAL dalsine_steer") == 8
+    assert lines.count(" MID OUTBI CAL model_steer_held") == 8
+
+
+def test_the_held_cell_keeps_the_switches_with_their_gates_at_the_outb_levels():
+    held = blocks.held_cell(STEER).splitlines()
+    assert held[0].startswith(".subckt model_steer_held VDD VSS X A M CALSEL CKR CKRB OUT MID OUTB CAL ")
+    gates = {words[1]: words[2] for words in map(str.split, held[1:-1])}
+    assert gates == {"OUT": "VSS", "MID": "VSS", "OUTB": "VDD", "CAL": "CALSEL"}
+    mid = next(line for line in held if line.split()[1] == "MID")
+    assert "w={wmid}" in mid and "nf=2" in mid
+
+
+def test_a_steering_cell_without_a_mid_switch_fails():
+    without = "\n".join(line for line in STEER.splitlines() if not line.startswith("xsm "))
+    with pytest.raises(RecordError):
+        blocks.held_cell(without)
+    with pytest.raises(RecordError):
+        blocks.held_cell("* no cells here\n")
 
 
 def test_a_core_without_a_steering_cell_fails():
     core = (ROOT / "spice" / "dalsine_core.spice").read_text()
     without = "\n".join(line for line in core.splitlines() if not line.startswith("xsteer3 "))
     with pytest.raises(RecordError):
-        blocks.steering_lines(without)
+        blocks.steering_lines(without, STEER)
 
 
 def test_the_committed_codes_are_the_generators_output():
