@@ -14,12 +14,14 @@ vdd VDD 0 {vdd}
 iref VDD IREF 100u
 xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
 
-* calibration clock through 50 ohm, 100 ps edges; it starts in the high phase of a cell's cycle 0
+* calibration clock through 50 ohm, 100 ps edges; it starts in the high phase that precharges cal,
+* the first falling edge starts the integration and the second one strobes
 vclk CLKS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
 rclk CLKS CLK_CAL 50
 xclock VDD 0 0 CLK_CAL CKD CKC CKR CKRB dalsine_clock
 
-* pre and stb from a flip-flop on ckc, as in the logic: pre = 1 in cycle 0, 0 in cycle 1, 1 in cycle 2
+* pre and stb from a flip-flop on ckc, as in the logic: pre = 0 until the rising edge at 12 ns, then 1,
+* while the comparator holds the pre = 1 of the phase before time zero
 * its clock is a copy of ckc from a second clock block, launch_delay later
 vclkl CLKLS 0 PULSE({vdd} 0 {2n+launch_delay} 100p 100p 9.9n 20n)
 rclkl CLKLS CLK_CAL_LAUNCH 50
@@ -65,7 +67,7 @@ ehold HOLD 0 VPRE 0 1
 rhold CAL HOLD 1e12
 
 * start every latch from a known state
-.ic v(xlaunch.sa)=0 v(xlaunch.sb)={vdd} v(xlaunch.sc)=0 v(xlaunch.ma)={vdd} v(xlaunch.mb)=0 v(xlaunch.mc)={vdd}
+.ic v(xlaunch.sa)={vdd} v(xlaunch.sb)=0 v(xlaunch.sc)={vdd} v(xlaunch.ma)=0 v(xlaunch.mb)={vdd} v(xlaunch.mc)=0
 .ic v(xcmp.sq)=0 v(xcmp.sqb)={vdd} v(xcmp.stbq)=0 v(xcmp.xsts.a)=0 v(xcmp.xsts.qb)={vdd} v(xcmp.stbm)=0 v(xcmp.xstm.a)=0 v(xcmp.xstm.qb)={vdd} v(xcmp.preq)={vdd} v(xcmp.xpre.a)={vdd} v(xcmp.xpre.qb)=0
 
 .control
@@ -95,15 +97,15 @@ let step = 0
 while step < 8
   let middle = (low + high) / 2
   alter icell dc = $&middle
-  tran 1n 52n
+  tran 1n 32n 0 1n
   let decision_v = -1
-  meas tran decision_v find v(cmp) at=51.5n
+  meas tran decision_v find v(cmp) at=31.5n
   let decision_v = decision_v / v(vdd)[0]
   set result = "$&decision_v"
   let integration_start = -1
   let strobe = -1
-  meas tran integration_start when v(ckc)=0.5*v(vdd) fall=2
-  meas tran strobe when v(ckc)=0.5*v(vdd) fall=3
+  meas tran integration_start when v(ckc)=0.5*v(vdd) fall=1
+  meas tran strobe when v(ckc)=0.5*v(vdd) fall=2
   let integration_start = integration_start + 0.5n
   let gate_v = -1
   meas tran gate_v max v(xcmp.ph) from=$&integration_start to=$&strobe

@@ -4,6 +4,9 @@ dalsine crossing: 64 consecutive words of the tone, one a clock
 .include $ROOT/benches/dalsine_load.inc
 .include $ROOT/benches/crossing_codes.inc
 
+* device bypass skips the evaluation of devices whose terminals have not moved
+.option bypass=1
+
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
@@ -37,7 +40,8 @@ xloadn OUTB FARN VDD dalsine_load
 .control
 set num_threads=1
 save v(clk) v(farp) v(farn)
-tran 0.1n 323.3n
+* a larger step limit moves the residual, since the areas are taken from the time points
+tran 0.1n 323.3n 0 0.2n
 let last = time[length(time) - 1]
 if last < 323.2n
   echo "error: transient stopped at $&last s"

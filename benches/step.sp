@@ -10,12 +10,19 @@ dalsine step: full-scale code steps with the search skipped
 
 * xspice devices cut trtol to 1 by default, which doubles the time points for no accuracy the figures need
 * no klu: it corrupts the bridges' outputs once the time step grows
-.option xtrtol=7
+* device bypass skips the evaluation of devices whose terminals have not moved
+.option xtrtol=7 bypass=1
 
 * supply, reference, clocks through 50 ohm
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
-vclk CLKS 0 PULSE(0 {vdd} 1n 100p 100p 1.9n 4n)
+* the bridges hold every logic output low at the operating point, so the bias starts from zero and
+* takes about 300 ns to settle; the sample clock runs three cycles to load the retiming latches, six
+* from 4 ns before READY so that the clk domain's synchronisers enable the decode and put cell 0 on
+* mid, and again from three cycles before the first word, since it costs most of the run
+vclk CLKS CLKB PULSE(0 {vdd} 1n 100p 100p 1.9n 4n 3)
+vclkb CLKB CLKR PULSE(0 {vdd} 261n 100p 100p 1.9n 4n 6)
+vclkr CLKR 0 PULSE(0 {vdd} 333n 100p 100p 1.9n 4n)
 rclk CLKS CLK 50
 vclc CLCS 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclc CLCS CLK_CAL 50
@@ -32,24 +39,25 @@ vfs2 FS2 0 0
 vfs1 FS1 0 0
 vfs0 FS0 0 0
 
-* word 0, 255 from 403 ns, 0 again from 443 ns; all bits switch together
-* then 128 from 487 ns and 0 from 495 ns, the step that moves mid most (cell 0's level to cell 8's)
+* word 0, 255 from 343 ns, 0 again from 351 ns; all bits switch together
+* then 128 from 359 ns and 0 from 367 ns, the step that moves mid most (cell 0's level to cell 8's)
 * 127 gives mid the same level, but 128 swings it further on the way and settles later
-vword0 WORD0 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword1 WORD1 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword2 WORD2 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword3 WORD3 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword4 WORD4 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword5 WORD5 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword6 WORD6 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0)
-vword7 WORD7 0 PWL(0 0 403n 0 403.1n {vdd} 443n {vdd} 443.1n 0 487n 0 487.1n {vdd} 495n {vdd} 495.1n 0)
+vword0 WORD0 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword1 WORD1 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword2 WORD2 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword3 WORD3 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword4 WORD4 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword5 WORD5 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword6 WORD6 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0)
+vword7 WORD7 0 PWL(0 0 343n 0 343.1n {vdd} 351n {vdd} 351.1n 0 359n 0 359.1n {vdd} 367n {vdd} 367.1n 0)
 
 .include $ROOT/benches/dalsine_dut.inc
 
 .control
 set num_threads=1
 save v(clk) v(farp) v(farn) v(xdut.xpath.mid) v(xdut.xpath.xsteering.xsteer7.gout) v(xdut.xpath.xsteering.xsteer7.goutb) v(xdut.xpath.xdivider.xu0.go)
-tran 0.1n 508n
+* the 2 ns step limit only acts through the quiet start-up; the clock edges set the step elsewhere
+tran 0.1n 379.5n 0 2n
 let clk = v(clk)
 let outp = v(farp)
 let outn = v(farn)
