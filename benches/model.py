@@ -80,7 +80,7 @@ def main(argv=None):
 
     try:
         log = simulate(folder, options.fs)
-        values, trimmed, untrimmed = errors.figures(errors.read_blocks(folder, log))
+        values, trimmed, untrimmed = errors.figures(errors.read_blocks(folder, log, options.fs))
     except (ValueError, OSError) as error:
         (folder / "model.failed").write_text(f"{error}\n")
         print(f"model: {error}", file=sys.stderr)

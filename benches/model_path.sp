@@ -65,6 +65,12 @@ set wr_vecnames
 option klu
 option method=trap xmu=0.45
 option bypass=1
+
+* the cells' compliance from each output's meter stepped by -0.1 v, alone and with the other, every
+* latch held; it runs ahead of the save list so that its plot keeps every cell's meter
+dc vout 0 -0.1 -0.1 voutb 0 -0.1 -0.1
+wrdata model_compliance.txt v(outi) v(outbi) i(vx0) i(vx1) i(vx2) i(vx3) i(vx4) i(vx5) i(vx6) i(vx7) i(vx8) i(vx9) i(vx10) i(vx11) i(vx12) i(vx13) i(vx14) i(vx15)
+
 save v(clk) v(out) v(outb) v(mid) i(vout) i(voutb) i(vx0) i(vx1) i(vx2) i(vx3) i(vx4) i(vx5) i(vx6) i(vx7)
 
 * mid's admittance at the first word, every latch held

@@ -18,17 +18,23 @@ PATH_CELLS = blocks.MOVING_CELLS
 PATH_COLUMNS = (["time", "v(clk)", "v(out)", "v(outb)", "v(mid)", "i(vout)", "i(voutb)"]
                 + [f"i(vx{cell})" for cell in PATH_CELLS])
 MIDAC_COLUMNS = ["frequency", "vreal", "vimag", "vmid"]
+COMPLIANCE_COLUMNS = ["v(outi)", "v(outbi)"] + [f"i(vx{cell})" for cell in range(CELLS)]
+# the path deck moves each output by 0.1 V, the tone's swing, and a move under 10 mV means a lost step
+COMPLIANCE_MOVE = 0.01
 MIDAC_FREQUENCY = 20e6
 # the admittance stands for the charge only if it holds over the decade around 20 mhz
 MIDAC_FLATNESS = 0.05
 # the held state of the ac run must be the transient's first word
 MID_LEVEL_MATCH = 0.02
-TRIP_WINDOW = 0.8e-6
 COMPARATOR = re.compile(r"^(replica_ua|trip_ua) = (\S+)$", re.MULTILINE)
+BISECTION = {"low": re.compile(r"^let low = replica - (\S+)$", re.MULTILINE),
+             "high": re.compile(r"^let high = replica \+ (\S+)$", re.MULTILINE),
+             "count": re.compile(r"^while step < (\d+)$", re.MULTILINE)}
 EDGE_TOLERANCE = 0.5e-9
 # the words' full-scale current, a sum over every cell, stays within this share once the bias has settled
 SETTLED_SPREAD = 0.002
 MIN_STEP = 1e-3
+SEARCH_FULL_SCALE = 160
 
 
 @dataclass(frozen=True)
@@ -38,7 +44,7 @@ class Blocks:
     branches: np.ndarray         # replica branch currents into cal at vpre
     trip: float                  # comparator trip point against its replica, signed
     mid_ratio: np.ndarray        # a cell's current on mid over its current on out or outb
-    compliance: float            # relative change of a cell's output current a volt of its output
+    compliance: float            # relative change of a cell's current a volt of its output
     split: np.ndarray            # share of the mid cell's current that reaches out, each sub-step
     mid_level: np.ndarray        # mid's voltage with each cell on it
     mid_capacitance: float       # charge that mid takes a volt of its swing, from its admittance
@@ -65,7 +71,23 @@ def cal_currents(table):
     return cells, branches
 
 
-def comparator_trip(text):
+def bisection(deck_text):
+    """Half the comparator's search window and its number of comparisons, from the deck that ran."""
+    found = {}
+    for name, pattern in BISECTION.items():
+        matches = pattern.findall(deck_text)
+        if len(matches) != 1:
+            raise RecordError(f"comparator deck has {len(matches)} lines for the bisection's {name}")
+        try:
+            found[name] = float(matches[0])
+        except ValueError:
+            raise RecordError(f"comparator deck's bisection {name} is not a number: {matches[0]!r}") from None
+    if found["low"] != found["high"] or not found["low"] > 0 or not found["count"] >= 1:
+        raise RecordError("comparator deck's bisection is not one window about the replica")
+    return found["low"], int(found["count"])
+
+
+def comparator_trip(text, half_window, count):
     found = {}
     for name, value in COMPARATOR.findall(text):
         if name in found:
@@ -78,8 +100,13 @@ def comparator_trip(text):
         if name not in found or not np.isfinite(found[name]):
             raise RecordError(f"comparator's {name} missing")
     trip = (found["trip_ua"] - found["replica_ua"]) * 1e-6
-    if not abs(trip) < TRIP_WINDOW * 0.99:
-        raise RecordError(f"trip point {trip * 1e9:.1f} nA lies at the end of the bisection window")
+
+    # a comparator stuck at one decision ends half a step inside the window's edge, so the last step
+    # next to either edge is refused along with it
+    step = 2 * half_window / 2 ** count
+    if not abs(trip) < half_window - step:
+        raise RecordError(f"trip point {trip * 1e9:.1f} nA lies within one {step * 1e9:.1f} nA step "
+                          f"of the bisection window's edge at {half_window * 1e9:.1f} nA")
     return trip
 
 
@@ -92,7 +119,7 @@ def word_levels(table):
 
 
 def path_parameters(levels, cells):
-    """Mid-path ratios, compliance, split, mid levels and output resistance from the words' levels."""
+    """Mid-path ratios, split, mid levels and output resistance from the words' levels."""
     words = np.array(blocks.CROSSING_WORDS)
     segments, substeps = np.divmod(words, SUBSTEPS)
     centre = cells[:, blocks.CENTRE_CODE]
@@ -107,24 +134,14 @@ def path_parameters(levels, cells):
                            "across the words, so the bias had not settled")
     resistance = _resistance(levels, i_out, i_outb)
 
-    # each cell on out or outb against its own mean there; one slope a volt for every cell, since
-    # every switch runs at the same current density
-    deviations, voltages, mid_ratio = [], [], np.full(CELLS, np.nan)
+    # each cell on mid against its mean on out or outb
+    mid_ratio = np.full(CELLS, np.nan)
     for cell in PATH_CELLS:
         row = current[cell]
-        on_side = segments != cell
         on_mid = segments == cell
         if not on_mid.any():
             raise MeasureError(f"no word puts cell {cell} on mid")
-        side_current = np.where(segments > cell, i_out, i_outb)[on_side]
-        mean = row[on_side].mean()
-        deviations.append(row[on_side] / mean - 1)
-        voltages.append(-(side_current - side_current.mean()) * resistance)
-        mid_ratio[cell] = row[on_mid].mean() / mean
-    voltages = np.concatenate(voltages)
-    if np.ptp(voltages) <= 0:
-        raise MeasureError("the output voltage does not move across the words")
-    compliance = float(np.polyfit(voltages, np.concatenate(deviations), 1)[0])
+        mid_ratio[cell] = row[on_mid].mean() / row[~on_mid].mean()
     # the upper half mirrors the lower one
     mid_ratio[list(blocks.OUTB_CELLS)] = mid_ratio[list(PATH_CELLS)][::-1]
 
@@ -144,7 +161,31 @@ def path_parameters(levels, cells):
     on_mid = current[segments, column]
     fit = np.polyfit(np.sqrt(on_mid), levels["v(mid)"], 1)
     mid_level = np.polyval(fit, np.sqrt(centre))
-    return mid_ratio, compliance, split, mid_level, resistance
+    return mid_ratio, split, mid_level, resistance
+
+
+def compliance(table, word=blocks.CROSSING_WORDS[0]):
+    """Relative change of a cell's current a volt of its output, from operating points at the first
+    word with both outputs moved; the cell on mid is left out."""
+    rows = {len(values) for values in table.values()}
+    if rows != {4}:
+        raise RecordError(f"compliance record has {sorted(rows)} rows, expected the 4 of a 2 by 2 sweep")
+    segment = word // SUBSTEPS
+    change, weight = 0.0, 0.0
+    for cell in range(CELLS):
+        if cell == segment:
+            continue
+        current = table[f"i(vx{cell})"]
+        voltage = table["v(outi)" if cell < segment else "v(outbi)"]
+        if not np.all(current > 0):
+            raise MeasureError(f"cell {cell} carries no current in the compliance record")
+        if np.ptp(voltage) < COMPLIANCE_MOVE:
+            raise MeasureError(f"cell {cell}'s output moves {1e3 * np.ptp(voltage):.1f} mV "
+                               "in the compliance record")
+        slope = np.polyfit(voltage, current, 1)[0]
+        change += slope
+        weight += current.mean()
+    return float(change / weight)
 
 
 def _resistance(levels, i_out, i_outb):
@@ -333,20 +374,30 @@ def figures(blocks_):
     return values, signed_step_errors(trimmed), signed_step_errors(untrimmed)
 
 
-def read_blocks(folder, log_text):
+def read_blocks(folder, log_text, full_scale=SEARCH_FULL_SCALE):
     folder = Path(folder)
     cells, branches = cal_currents(read_table(folder / "model_cal.txt", CAL_COLUMNS))
-    trip = comparator_trip(log_text)
+    try:
+        deck = (folder / "model_comparator.sp").read_text()
+    except OSError as error:
+        raise RecordError(f"comparator deck: cannot read ({error.strerror})") from error
+    trip = comparator_trip(log_text, *bisection(deck))
+
+    # the cells at the pins' fs come from their own record, which exists exactly when fs is not 160
     output_cells = None
-    if (folder / "model_cal_fs.txt").exists():
-        output_cells, _ = cal_currents(read_table(folder / "model_cal_fs.txt", CAL_COLUMNS))
+    record = folder / "model_cal_fs.txt"
+    if full_scale != SEARCH_FULL_SCALE:
+        output_cells, _ = cal_currents(read_table(record, CAL_COLUMNS))
+    elif record.exists():
+        raise RecordError(f"{record.name} is present with fs {full_scale}, the search's own")
 
     table = read_table(folder / "model_path.txt", PATH_COLUMNS)
     if table["time"][-1] < blocks.STOP_TIME - 1e-12:
         raise RecordError(f"path record stops at {table['time'][-1]:.6g} s, before {blocks.STOP_TIME:.6g} s")
     playing_cells = cells if output_cells is None else output_cells
     levels = word_levels(table)
-    mid_ratio, compliance, split, mid_level, resistance = path_parameters(levels, playing_cells)
+    mid_ratio, split, mid_level, resistance = path_parameters(levels, playing_cells)
+    slope = compliance(read_table(folder / "model_compliance.txt", COMPLIANCE_COLUMNS))
 
     capacitance, held_level = mid_capacitance(read_table(folder / "model_midac.txt", MIDAC_COLUMNS),
                                               table["v(clk)"].max())
@@ -354,7 +405,7 @@ def read_blocks(folder, log_text):
         raise MeasureError(f"mid sits at {held_level:.3f} V in the held state and at "
                            f"{levels['v(mid)'][0]:.3f} V at the first word")
     delay, unit_area, area, condition = crossing_terms(table, resistance, capacitance)
-    return Blocks(cells=cells, branches=branches, trip=trip, mid_ratio=mid_ratio, compliance=compliance,
+    return Blocks(cells=cells, branches=branches, trip=trip, mid_ratio=mid_ratio, compliance=slope,
                   split=split, mid_level=mid_level, mid_capacitance=capacitance, resistance=resistance,
                   delay=delay, area=area, unit_area=unit_area, output_cells=output_cells,
                   condition=condition)

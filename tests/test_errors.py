@@ -67,6 +67,30 @@ def test_each_sample_carries_its_delay_and_an_area_for_every_boundary(rise, fall
         assert np.any((counts == count) & (steps > 0)) and np.any((counts == count) & (steps < 0))
 
 
+@pytest.mark.parametrize("rise, fall", [(0.04e-12, -0.11e-12), (-0.11e-12, 0.04e-12)])
+def test_each_sample_carries_an_area_for_every_unit_moved_and_mids_charge(rise, fall):
+    delay = {"rise": 0.6e-9, "fall": 0.7e-9}
+    mid_level = 0.95 - 0.01 * np.arange(transfer.SEGMENTS)
+    capacitance = 250e-15
+    blocks_ = ideal_blocks(delay=delay, unit_area={"rise": rise, "fall": fall}, mid_level=mid_level,
+                           mid_capacitance=capacitance)
+    areas, steps = sample_areas(blocks_, centre_codes())
+    words = tone.words()[tone.WARMUP_SAMPLES - 1:]
+    steps = steps[tone.WARMUP_SAMPLES - 1:]
+    units = np.diff(words % 16)
+    # mid's charge is r c times mid's step, split by the new sub-step
+    mid_step = np.diff(mid_level[words // 16])
+    charge = 25.0 * capacitance * mid_step * (2 * (words[1:] % 16) / 16 - 1)
+    expected = np.where(steps > 0, -delay["rise"] * steps + rise * units,
+                        -delay["fall"] * steps + fall * units) + charge
+    np.testing.assert_allclose(areas, expected, atol=1e-19)
+    # units move both ways in both directions, and mid's charge is of both signs
+    assert np.abs(charge).max() > 1e-15
+    assert np.any(charge > 1e-16) and np.any(charge < -1e-16)
+    for rising in (steps > 0, steps < 0):
+        assert np.any(rising & (units > 0)) and np.any(rising & (units < 0))
+
+
 def test_an_area_a_boundary_costs_sfdr_and_a_larger_one_more():
     small = ideal_blocks(area={"rise": 1.0e-12, "fall": -1.0e-12})
     large = ideal_blocks(area={"rise": 5.0e-12, "fall": -5.0e-12})
@@ -84,6 +108,47 @@ def test_mid_charge_follows_the_new_sub_step_and_mids_step():
     # mid falls by 40 mv, the new split sends 12/16 of the charge that it gives up to out
     assert areas[0] == pytest.approx(25.0 * 300e-15 * -0.04 * (2 * 12 / 16 - 1))
     assert areas[1] == 0
+
+
+def test_mid_charge_of_a_rising_mid_below_half_the_split():
+    words = np.array([16 * 6 + 9, 16 * 1 + 3])
+    areas = errors.mid_areas(words, np.array([0.76, 0.81]), 250e-15, 25.0)
+    # mid rises by 50 mv and 3/16 of its charge is drawn from out
+    assert areas[0] == pytest.approx(25.0 * 250e-15 * 0.05 * (2 * 3 / 16 - 1))
+    assert areas[0] < 0
+
+
+def test_compliance_scales_each_side_by_its_own_voltage():
+    compliance = 0.04
+    blocks_ = ideal_blocks(compliance=compliance)
+    words = tone.words()
+    i_out, i_outb = errors.output_currents(blocks_, centre_codes(), words)
+
+    # each side's cells follow that side's drop below the mean half of full scale, at the fixed point
+    design = transfer.design_steps() * FULL_SCALE
+    segment, substep = np.divmod(words, 16)
+    below = np.array([design[:k].sum() for k in segment])
+    above = np.array([design[k + 1:].sum() for k in segment])
+    mid = design[segment] * substep / 16
+    gain = compliance * 25.0
+    half = FULL_SCALE / 2
+    expected_out = (below * (1 + gain * half) + mid) / (1 + gain * below)
+    expected_outb = (above * (1 + gain * half) + design[segment] - mid) / (1 + gain * above)
+    # two passes of the model's iteration leave 3e-8 of the fixed point; the term itself is 2e-3
+    np.testing.assert_allclose(i_out, expected_out, rtol=1e-6)
+    np.testing.assert_allclose(i_outb, expected_outb, rtol=1e-6)
+    assert i_out.max() < transfer.output_current(words).max() * FULL_SCALE * (1 - 0.5 * gain * half)
+
+
+def test_a_cells_current_on_mid_follows_its_mid_ratio():
+    mid_ratio = np.ones(transfer.SEGMENTS)
+    mid_ratio[5] = 0.97
+    words = np.array([16 * 5 + 4, 16 * 6 + 4])
+    i_out, i_outb = errors.output_currents(ideal_blocks(mid_ratio=mid_ratio), centre_codes(), words)
+    design = transfer.design_steps() * FULL_SCALE
+    assert i_out[0] == pytest.approx(design[:5].sum() + 0.97 * design[5] * 4 / 16)
+    assert i_outb[0] == pytest.approx(design[6:].sum() + 0.97 * design[5] * 12 / 16)
+    assert i_out[1] + i_outb[1] == pytest.approx(FULL_SCALE)
 
 
 def planted_crossings(truth):
@@ -107,6 +172,55 @@ def test_the_fit_recovers_known_crossing_terms(order):
         assert unit_area[name] == pytest.approx(truth[name][1], rel=1e-6)
         assert area[name] == pytest.approx(truth[name][2], rel=1e-6)
     assert 1 < condition < 10
+
+
+def planted_path_record(truth, mid_level, capacitance, resistance=25.0):
+    """A path record whose steps carry known delays and areas besides mid's charge."""
+    tick = 5e-12
+    time = np.arange(0, blocks.STOP_TIME + tick / 2, tick)
+    rising_edges = blocks.clock_rising_edges()
+    clock_points = [(0.0, 0.0)]
+    for rising in rising_edges:
+        falling = rising + blocks.EDGE + blocks.CLOCK_HIGH
+        clock_points += [(rising, 0.0), (rising + blocks.EDGE, 1.8),
+                         (falling, 1.8), (falling + blocks.EDGE, 0.0)]
+    clock = np.interp(time, *np.array(clock_points).T)
+
+    words = np.array(blocks.CROSSING_WORDS)
+    levels = resistance * transfer.differential(words) * FULL_SCALE
+    segments, substeps = np.divmod(words, 16)
+    output = np.full(time.size, levels[0])
+    mid = np.full(time.size, mid_level[segments[0]])
+    charge = resistance * capacitance * np.diff(mid_level[segments]) * (2 * substeps[1:] / 16 - 1)
+    for index, edge in enumerate(blocks.nominal_edges()):
+        step = levels[index + 1] - levels[index]
+        name = "rise" if step > 0 else "fall"
+        delay, unit, boundary = truth[name]
+        output += step * np.clip((time - edge - delay) / 10e-12 + 0.5, 0, 1)
+        # the areas as a raised-cosine pulse of 200 ps early in the step
+        extra = (unit * (substeps[index + 1] - substeps[index])
+                 + boundary * abs(segments[index + 1] - segments[index]))
+        phase = np.clip((time - edge - 0.1e-9) / 200e-12, 0, 1)
+        output += (extra + charge[index]) / 200e-12 * (1 - np.cos(2 * np.pi * phase))
+        mid_step = mid_level[segments[index + 1]] - mid_level[segments[index]]
+        mid += mid_step * np.clip((time - edge) / 50e-12, 0, 1)
+    common = 1.75
+    return {"time": time, "v(clk)": clock, "v(out)": common - output / 2, "v(outb)": common + output / 2,
+            "v(mid)": mid}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_terms_take_mids_charge_off_before_the_fit(order):
+    truth = {"rise": (0.5e-9, 0.03e-12, -0.07e-12), "fall": (0.55e-9, -0.05e-12, -0.2e-12)}
+    if order < 0:
+        truth = {"rise": truth["fall"], "fall": truth["rise"]}
+    mid_level = 0.95 - 0.02 * np.arange(transfer.SEGMENTS)
+    table = planted_path_record(truth, mid_level, 250e-15)
+    delay, unit_area, area, _ = errors.crossing_terms(table, 25.0, 250e-15)
+    for name in ("rise", "fall"):
+        assert delay[name] == pytest.approx(truth[name][0], rel=1e-3)
+        assert unit_area[name] == pytest.approx(truth[name][1], abs=1e-3 * 1e-12)
+        assert area[name] == pytest.approx(truth[name][2], abs=1e-3 * 1e-12)
 
 
 def test_the_fit_refuses_words_that_leave_its_terms_collinear():
@@ -185,9 +299,37 @@ def test_a_cal_table_short_of_a_state_fails():
         errors.cal_currents(cal_table(states=7))
 
 
+def model_bisection():
+    return errors.bisection(load_bench().comparator_deck((ROOT / "benches" / "cmp.sp").read_text()))
+
+
+def test_the_model_bisects_the_cmp_window_six_times():
+    half_window, count = model_bisection()
+    assert half_window == pytest.approx(0.8e-6)
+    assert count == 6
+
+
 def test_the_comparator_trip_is_signed_against_its_replica():
-    assert errors.comparator_trip("replica_ua = 38.5\ntrip_ua = 38.45\n") == pytest.approx(-50e-9)
-    assert errors.comparator_trip("trip_ua = 38.55\nreplica_ua = 38.5\n") == pytest.approx(50e-9)
+    window = model_bisection()
+    assert errors.comparator_trip("replica_ua = 38.5\ntrip_ua = 38.45\n", *window) == pytest.approx(-50e-9)
+    assert errors.comparator_trip("trip_ua = 38.55\nreplica_ua = 38.5\n", *window) == pytest.approx(50e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.7875, 0.776])
+def test_a_trip_within_one_step_of_the_windows_edge_fails(sign, offset):
+    # six equal decisions, a comparator stuck at one answer, end half a 25 na step inside the edge
+    window = model_bisection()
+    with pytest.raises(RecordError):
+        errors.comparator_trip(f"replica_ua = 38.5\ntrip_ua = {38.5 + sign * offset}\n", *window)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.7625, 0.774])
+def test_a_trip_just_inside_the_limit_passes(sign, offset):
+    window = model_bisection()
+    trip = errors.comparator_trip(f"replica_ua = 38.5\ntrip_ua = {38.5 + sign * offset}\n", *window)
+    assert trip == pytest.approx(sign * offset * 1e-6)
 
 
 @pytest.mark.parametrize("text", ["replica_ua = 38.5\n", "replica_ua = 38.5\ntrip_ua = x\n",
@@ -195,15 +337,61 @@ def test_the_comparator_trip_is_signed_against_its_replica():
                                   "replica_ua = 38.5\ntrip_ua = 39.3\n"])
 def test_a_missing_garbled_or_clipped_trip_fails(text):
     with pytest.raises(RecordError):
-        errors.comparator_trip(text)
+        errors.comparator_trip(text, *model_bisection())
+
+
+@pytest.mark.parametrize("change", [("while step < 6", "while step < n"),
+                                    ("replica + 0.8e-6", "replica + 0.7e-6"),
+                                    ("let low = replica - 0.8e-6\n", "")])
+def test_a_comparator_deck_without_a_plain_bisection_fails(change):
+    deck = load_bench().comparator_deck((ROOT / "benches" / "cmp.sp").read_text())
+    assert change[0] in deck
+    with pytest.raises(RecordError):
+        errors.bisection(deck.replace(*change))
+
+
+def write_cal_record(path):
+    table = cal_table()
+    path.write_text(" ".join(errors.CAL_COLUMNS) + "\n"
+                    + "\n".join(" ".join(f"{table[name][state]:.9e}" for name in errors.CAL_COLUMNS)
+                                for state in range(len(blocks.STATE_CODES))) + "\n")
+
+
+def run_folder(folder, fs_record):
+    write_cal_record(folder / "model_cal.txt")
+    if fs_record:
+        write_cal_record(folder / "model_cal_fs.txt")
+    deck = load_bench().comparator_deck((ROOT / "benches" / "cmp.sp").read_text())
+    (folder / "model_comparator.sp").write_text(deck)
+    return "replica_ua = 38.5\ntrip_ua = 38.45\n"
 
 
 def test_a_missing_path_record_fails(tmp_path):
-    (tmp_path / "model_cal.txt").write_text(
-        " ".join(errors.CAL_COLUMNS) + "\n" + "\n".join(" ".join(["1e-4"] * len(errors.CAL_COLUMNS))
-                                                       for _ in blocks.STATE_CODES) + "\n")
-    with pytest.raises(RecordError):
-        errors.read_blocks(tmp_path, "replica_ua = 38.5\ntrip_ua = 38.45\n")
+    log = run_folder(tmp_path, fs_record=False)
+    with pytest.raises(RecordError, match="model_path.txt"):
+        errors.read_blocks(tmp_path, log)
+
+
+@pytest.mark.parametrize("full_scale, fs_record", [(160, True), (200, False), (128, False)])
+def test_the_cal_record_at_the_pins_fs_is_read_exactly_when_fs_is_not_160(tmp_path, full_scale, fs_record):
+    log = run_folder(tmp_path, fs_record)
+    with pytest.raises(RecordError, match="model_cal_fs.txt"):
+        errors.read_blocks(tmp_path, log, full_scale)
+
+
+@pytest.mark.parametrize("full_scale, fs_record", [(160, False), (200, True)])
+def test_the_fs_record_that_matches_fs_gets_past_the_cal_records(tmp_path, full_scale, fs_record):
+    # the run then stops at the path record, which this folder lacks
+    log = run_folder(tmp_path, fs_record)
+    with pytest.raises(RecordError, match="model_path.txt"):
+        errors.read_blocks(tmp_path, log, full_scale)
+
+
+def test_a_missing_comparator_deck_fails(tmp_path):
+    log = run_folder(tmp_path, fs_record=False)
+    (tmp_path / "model_comparator.sp").unlink()
+    with pytest.raises(RecordError, match="comparator deck"):
+        errors.read_blocks(tmp_path, log)
 
 
 def test_a_garbled_cal_record_fails(tmp_path):
@@ -228,12 +416,62 @@ def word_levels(total_spread=0.0):
 
 def test_path_parameters_from_ideal_word_levels():
     cells = ideal_blocks().cells
-    mid_ratio, compliance, split, mid_level, resistance = errors.path_parameters(word_levels(), cells)
+    mid_ratio, split, mid_level, resistance = errors.path_parameters(word_levels(), cells)
     assert resistance == pytest.approx(25.0)
-    assert compliance == pytest.approx(0.0, abs=1e-9)
     np.testing.assert_allclose(mid_ratio, 1.0)
     visited = np.unique(np.array(blocks.CROSSING_WORDS) % 16)
     np.testing.assert_allclose(split[visited], visited / 16, atol=1e-12)
+
+
+def test_mid_ratio_and_mids_level_from_word_levels():
+    words = np.array(blocks.CROSSING_WORDS)
+    design = transfer.design_steps() * FULL_SCALE
+    ratio = 1 - 0.01 * (np.arange(len(blocks.MOVING_CELLS)) + 1)
+    levels = word_levels()
+    for cell in blocks.MOVING_CELLS:
+        levels[f"i(vx{cell})"] = np.where(words // 16 == cell, ratio[cell], 1.0) * design[cell]
+    mid_ratio, _, _, _ = errors.path_parameters(levels, ideal_blocks().cells)
+    np.testing.assert_allclose(mid_ratio[:8], ratio, rtol=1e-12)
+    np.testing.assert_allclose(mid_ratio[8:], ratio[::-1], rtol=1e-12)
+    # mid's level is the words' line in the square root of the cell on mid, at each cell's own current
+    on_mid = ratio[words // 16] * design[words // 16]
+    levels["v(mid)"] = 0.95 - 6.0 * np.sqrt(on_mid)
+    _, _, mid_level, _ = errors.path_parameters(levels, ideal_blocks().cells)
+    np.testing.assert_allclose(mid_level, 0.95 - 6.0 * np.sqrt(design), rtol=1e-9)
+
+
+def compliance_table(slope, segment=blocks.CROSSING_WORDS[0] // 16, move=-0.1):
+    """A 2 by 2 sweep of both outputs, each cell following its own side by the slope."""
+    design = transfer.design_steps() * FULL_SCALE
+    out = 1.75 + np.array([0, move, 0, move])
+    outb = 1.70 + np.array([0, 0, move, move])
+    table = {"v(outi)": out, "v(outbi)": outb}
+    for cell in range(transfer.SEGMENTS):
+        side = out if cell < segment else outb
+        if cell == segment:
+            side = 0.5 * (out + outb)
+        table[f"i(vx{cell})"] = design[cell] * (1 + slope * (side - side.mean()))
+    # the cell on mid follows neither side by the slope, and must be left out
+    table[f"i(vx{segment})"] *= 1 + 0.3 * (out - out.mean())
+    return table
+
+
+@pytest.mark.parametrize("slope", [0.005, -0.003])
+def test_compliance_from_the_sweep_of_both_outputs(slope):
+    assert errors.compliance(compliance_table(slope)) == pytest.approx(slope, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["rows", "still", "dead"])
+def test_a_short_unmoved_or_dead_compliance_record_fails(change):
+    table = compliance_table(0.005)
+    if change == "rows":
+        table = {name: values[:2] for name, values in table.items()}
+    elif change == "still":
+        table = compliance_table(0.005, move=-0.001)
+    else:
+        table["i(vx9)"] = np.zeros(4)
+    with pytest.raises((RecordError, MeasureError)):
+        errors.compliance(table)
 
 
 def test_an_unsettled_bias_fails_the_path_parameters():

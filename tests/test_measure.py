@@ -574,13 +574,16 @@ def test_first_crossing_of_the_wrong_sense_fails():
         measure.first_crossing(time, value, 0.9, 1e-9, rising=False)
 
 
-@pytest.mark.parametrize("late, expected", [(5.012e-9, 12.0), (4.97e-9, 30.0)])
-def test_crossing_shift_is_the_worst_in_both_orders(late, expected):
-    time, early = _ramp(5e-9)
-    _, later = _ramp(late)
-    _, fall = _ramp(5e-9, rising=False)
-    reference = {"time": time, "a": early, "b": fall}
-    other = {"time": time, "a": later, "b": fall}
+@pytest.mark.parametrize("rise_shift, fall_shift, expected",
+                         [(12e-12, -30e-12, 30.0), (-30e-12, 12e-12, 30.0), (18e-12, 7e-12, 18.0)])
+def test_crossing_shift_is_the_worst_in_both_orders(rise_shift, fall_shift, expected):
+    # both edges move, by unequal amounts, so a sum or a mean of the two cannot pass
+    time, rise = _ramp(5e-9)
+    _, fall = _ramp(8e-9, rising=False)
+    _, later_rise = _ramp(5e-9 + rise_shift)
+    _, later_fall = _ramp(8e-9 + fall_shift, rising=False)
+    reference = {"time": time, "a": rise, "b": fall}
+    other = {"time": time, "a": later_rise, "b": later_fall}
     edges = [("a", 1e-9, True), ("b", 1e-9, False)]
     assert measure.crossing_shift_ps(reference, other, 0.9, edges) == pytest.approx(expected, abs=0.1)
     assert measure.crossing_shift_ps(other, reference, 0.9, edges) == pytest.approx(expected, abs=0.1)
