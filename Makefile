@@ -187,4 +187,4 @@ TOP_RECORDS ?= build/signoff/dalsine/spec/top
 
 .PHONY: top_split
 top_split:
-	$(PYTHON) -m model.transient $(TOP_RECORDS) $(MID_CORNERS)
+	$(PYTHON) -m model.transient $(TOP_RECORDS) $(MID_CORNERS) $(if $(TOP_START),--start $(TOP_START))

@@ -15,10 +15,10 @@
 vdd VDD 0 {vdd}
 iref VDD IREF 100u
 * the sample clock runs ten cycles, which load the calmode synchroniser and the retiming latches,
-* then stops through the search and restarts 170 ns before READY; with ideal
-* supplies it has no path into CAL, and running it there would double the run time
+* then stops through the search and restarts 44 ns before READY (3905 ns at every corner); with
+* ideal supplies it has no path into CAL, and running it there would double the run time
 vclk CLKS CLKR PULSE(0 {vdd} 1n 100p 100p 1.9n 4n 10)
-vclkr CLKR 0 PULSE(0 {vdd} 3741n 100p 100p 1.9n 4n)
+vclkr CLKR 0 PULSE(0 {vdd} 3861n 100p 100p 1.9n 4n)
 rclk CLKS CLK 50
 vclc CLCS 0 PULSE(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclc CLCS CLK_CAL 50
@@ -42,7 +42,7 @@ set num_threads=1
 save v(clk_cal) v(rst_n) v(ready) v(farp) v(farn) i(vdd) v(cal_err)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(trim7) v(trim8) v(trim9) v(trim10) v(trim11) v(trim12) v(trim13) v(trim14) v(trim15) v(trim16) v(trim17) v(trim18) v(trim19) v(trim20) v(trim21) v(trim22) v(trim23) v(trim24) v(trim25) v(trim26) v(trim27) v(trim28) v(trim29) v(trim30) v(trim31)
 save v(trim32) v(trim33) v(trim34) v(trim35) v(trim36) v(trim37) v(trim38) v(trim39) v(trim40) v(trim41) v(trim42) v(trim43) v(trim44) v(trim45) v(trim46) v(trim47) v(trim48) v(trim49) v(trim50) v(trim51) v(trim52) v(trim53) v(trim54) v(trim55) v(trim56) v(trim57) v(trim58) v(trim59) v(trim60) v(trim61) v(trim62) v(trim63)
-tran 0.25n 5.14u 0 2n
+tran 0.25n 5.04u 0 2n
 let clk_cal = v(clk_cal)
 let rst_n = v(rst_n)
 let ready = v(ready)

@@ -18,8 +18,9 @@ CLOCK_EDGE = 100e-12
 CLOCK_HIGH = 1.9e-9
 FALLING_EDGE_OFFSET = CLOCK_DELAY + CLOCK_EDGE + CLOCK_HIGH
 
-# words change at falling edges so that they are stable at the rising edges
-FIRST_WORD_CYCLE = 1010
+# words change at falling edges so that they are stable at the rising edges; the first comes 38 ns
+# after READY, and MID has settled by the end of the warm-up
+FIRST_WORD_CYCLE = 985
 FIRST_WORD_TIME = FALLING_EDGE_OFFSET + FIRST_WORD_CYCLE * CLOCK_PERIOD
 WORD_EDGE = 100e-12
 WORD_BITS = 8

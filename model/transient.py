@@ -96,12 +96,12 @@ def split(steps, areas, levels, previous, word):
     return results
 
 
-def top_split(folder):
+def top_split(folder, start=tone.ANALYSIS_START):
     table = read_table(Path(folder) / "top.txt", TOP_COLUMNS)
     time = table["time"]
     output = table["outn"] - table["outp"]
-    sfdr_db = sfdr.sfdr_db(sfdr.resample_window(time, output, tone.ANALYSIS_START))
-    steps, areas, levels = sample_areas(time, output)
+    sfdr_db = sfdr.sfdr_db(sfdr.resample_window(time, output, start))
+    steps, areas, levels = sample_areas(time, output, start)
     sequence = tone.words()[tone.WARMUP_SAMPLES - 1:]
     results = {"sfdr_db": sfdr_db}
     results.update(split(steps, areas, levels, sequence[:-1], sequence[1:]))
@@ -112,12 +112,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="transient form's split on top records")
     parser.add_argument("folder", help="a folder with a corner's folder of top.txt for each corner")
     parser.add_argument("corners", nargs="*", default=list(CORNERS))
+    parser.add_argument("--start", type=float, default=tone.ANALYSIS_START,
+                        help="start of the analysed window in seconds (default: the top bench's)")
     options = parser.parse_args(argv)
 
     status = 0
     for corner in options.corners:
         try:
-            results = top_split(Path(options.folder) / corner)
+            results = top_split(Path(options.folder) / corner, options.start)
         except (RecordError, MeasureError, OSError) as error:
             print(f"{corner}: {error}", file=sys.stderr)
             status = 1

@@ -446,7 +446,7 @@ def test_step_post_without_supply_fails(tmp_path):
     assert failed(result)
 
 
-def top_columns(ready_edge=170, stop=5.14e-6, output_delay=0.6e-9):
+def top_columns(ready_edge=170, stop=5.04e-6, output_delay=0.6e-9):
     i_out, i_outb = transfer.output_pair(tone.words())
     launch = tone.FIRST_WORD_TIME + tone.OUTPUT_LATENCY + output_delay
     corners, out_levels, outb_levels = [0.0], [0.0], [1.0]
@@ -474,7 +474,7 @@ def top_columns(ready_edge=170, stop=5.14e-6, output_delay=0.6e-9):
 FINAL_CODES = [9, 8, 7, 8, 10, 8, 6, 8, 8, 5, 8, 11, 8, 7, 8, 12]
 
 
-def trim_columns(final=FINAL_CODES, reset=None, cal_err=0.0, stop=5.14e-6, vdd=VDD):
+def trim_columns(final=FINAL_CODES, reset=None, cal_err=0.0, stop=5.04e-6, vdd=VDD):
     # every trim at code 8 until the search starts at 1 us, then the final codes
     reset = [8] * 16 if reset is None else reset
     time = np.array([0.0, 0.999e-6, 1.0e-6, stop])
@@ -527,7 +527,7 @@ def test_top_post_at_the_low_supply(tmp_path):
 
 
 def test_top_post_short_record_fails(tmp_path):
-    write_table(tmp_path / "top.txt", top_columns(stop=5.13e-6))
+    write_table(tmp_path / "top.txt", top_columns(stop=5.03e-6))
     write_table(tmp_path / "top_trims.txt", trim_columns())
     assert failed(run_post("top_post.py", tmp_path))
 
@@ -535,7 +535,7 @@ def test_top_post_short_record_fails(tmp_path):
 def test_top_post_start_option(tmp_path):
     write_table(tmp_path / "top.txt", top_columns())
     write_table(tmp_path / "top_trims.txt", trim_columns())
-    result = run_post("top_post.py", tmp_path, "--start", "4.0e-6")
+    result = run_post("top_post.py", tmp_path, "--start", "3.9e-6")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout)["sfdr_db"] < 50
 

@@ -39,8 +39,8 @@ def test_tone_frequency():
 
 def test_times():
     assert tone.FALLING_EDGE_OFFSET == pytest.approx(3e-9, abs=1e-15)
-    assert tone.FIRST_WORD_TIME == pytest.approx(4043e-9, abs=1e-15)
-    assert tone.ANALYSIS_START == pytest.approx(4111e-9, abs=1e-15)
+    assert tone.FIRST_WORD_TIME == pytest.approx(3943e-9, abs=1e-15)
+    assert tone.ANALYSIS_START == pytest.approx(4011e-9, abs=1e-15)
     assert tone.ANALYSIS_LENGTH == pytest.approx(1024e-9, abs=1e-15)
 
 
