@@ -66,15 +66,25 @@ cwire CAL 0 40f
 ehold HOLD 0 VPRE 0 1
 rhold CAL HOLD 1e12
 
+* a starting point for the bias and the replica mirrors, without which the direct solve of every
+* comparison's operating point fails and falls back to gmin stepping
+.nodeset v(vbn)=0.78 v(vbc)=1.13
+.nodeset v(xrep.xb0.g)={vdd-0.8} v(xrep.xb1.g)={vdd-0.8} v(xrep.xb2.g)={vdd-0.8} v(xrep.xb3.g)={vdd-0.8}
+.nodeset v(xrep.xb4.g)={vdd-0.8} v(xrep.xb5.g)={vdd-0.8} v(xrep.xb6.g)={vdd-0.8} v(xrep.xb7.g)={vdd-0.8}
+
 * start every latch from a known state
 .ic v(xlaunch.sa)={vdd} v(xlaunch.sb)=0 v(xlaunch.sc)={vdd} v(xlaunch.ma)=0 v(xlaunch.mb)={vdd} v(xlaunch.mc)=0
 .ic v(xcmp.sq)=0 v(xcmp.sqb)={vdd} v(xcmp.stbq)=0 v(xcmp.xsts.a)=0 v(xcmp.xsts.qb)={vdd} v(xcmp.stbm)=0 v(xcmp.xstm.a)=0 v(xcmp.xstm.qb)={vdd} v(xcmp.preq)={vdd} v(xcmp.xpre.a)={vdd} v(xcmp.xpre.qb)=0
 
 .control
 set num_threads=1
-option reltol=1e-4
+* the decisions depend on the operating point of the replica mirrors to well under a search step, so
+* newton runs at 1e-5, while trtol and abstol keep the time steps that reltol=1e-4 gave
+option reltol=1e-5 abstol=1e-13 trtol=70
+option klu
 
 * replica current into cal held at vpre
+save i(ehold)
 alter rhold = 1
 op
 set result = "$&i(ehold)"
@@ -87,9 +97,11 @@ if replica <= 0
 end
 
 * trip point by bisection over 1.6 ua in eight comparisons; cmp = 1 means the cell is larger
+* cal integrates a constant current between the clock edges, so the largest step there is 2 ns
 * precharge_gate_v is the highest precharge gate voltage from 0.5 ns after the falling edge that
 * starts the integration up to the strobe, over every comparison
 alter rhold = 1e12
+save v(cmp) v(ckc) v(xcmp.ph) v(vdd)
 let low = replica - 0.8e-6
 let high = replica + 0.8e-6
 let gate = 0
@@ -97,7 +109,7 @@ let step = 0
 while step < 8
   let middle = (low + high) / 2
   alter icell dc = $&middle
-  tran 1n 32n 0 1n
+  tran 1n 32n 0 2n
   let decision_v = -1
   meas tran decision_v find v(cmp) at=31.5n
   let decision_v = decision_v / v(vdd)[0]
