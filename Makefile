@@ -108,7 +108,7 @@ calsweep:
 		signoff sim $(CONFIG) calibration --corner $$corner --samples $(CALSWEEP_SAMPLES) \
 			-j $(JOBS) --out build/calsweep/$$corner || status=1; \
 	done; \
-	$(PYTHON) -m model.calsweep --samples $(CALSWEEP_SAMPLES) \
+	$(PYTHON) -m benches.calsweep --samples $(CALSWEEP_SAMPLES) \
 		$(foreach corner,$(CALSWEEP_CORNERS),$(corner)=build/calsweep/$(corner)) || status=1; \
 	exit $$status
 

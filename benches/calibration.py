@@ -5,10 +5,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.environment import run_folder  # noqa: E402
 from model import calibration  # noqa: E402
 from model import decks  # noqa: E402
 from model.decks import environment_file, with_blocks  # noqa: E402
-from model.environment import run_folder  # noqa: E402
 
 ARRAY_DECK = ROOT / "benches" / "calibration.sp"
 COMPARATOR_DECK = ROOT / "benches" / "cmp.sp"

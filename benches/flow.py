@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.environment import run_folder  # noqa: E402
-from model.records import RecordError, read_values  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
+from benches.records import RecordError, read_values  # noqa: E402
 
 CORNERS = ("slow", "fast")
 SLACKS = ("setup_slack_ns", "hold_slack_ns")

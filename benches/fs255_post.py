@@ -5,8 +5,9 @@ from pathlib import Path
 # run as a script from the project root, so the package sits one level up
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import amplitude, sfdr, tone  # noqa: E402
-from model.records import read_table  # noqa: E402
+from benches import amplitude  # noqa: E402
+from benches.records import read_table  # noqa: E402
+from model import sfdr, tone  # noqa: E402
 
 COLUMNS = ["time", "outp", "outn"]
 

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.environment import run_folder  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
 
 RTL = [ROOT / "rtl" / name for name in
        ("dalsine_logic.sv", "dalsine_search.sv", "dalsine_decode.sv", "dalsine_sync.sv")]

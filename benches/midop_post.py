@@ -7,8 +7,8 @@ from pathlib import Path
 # run as a script from the project root, so the package sits one level up
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.environment import run_folder  # noqa: E402
-from model.records import MeasureError, RecordError  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
+from benches.records import MeasureError, RecordError  # noqa: E402
 
 CELLS = tuple(range(16))
 # -1 holds every cell on outb, 16 every cell on out, k in between selects cell k

@@ -7,8 +7,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.environment import run_folder  # noqa: E402
 from model import blocks, calibration, decks, errors  # noqa: E402
-from model.environment import run_folder  # noqa: E402
 
 DECKS = {
     "model_cal.sp": ROOT / "benches" / "model_cal.sp",

@@ -7,8 +7,8 @@ from pathlib import Path
 # run as a script from the project root, so the package sits one level up
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.environment import run_folder  # noqa: E402
-from model.records import MeasureError, RecordError  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
+from benches.records import MeasureError, RecordError  # noqa: E402
 
 TOTALS_FILE = "noise_totals.raw"
 TOTAL = "onoise_total"

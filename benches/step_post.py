@@ -5,9 +5,9 @@ from pathlib import Path
 # run as a script from the project root, so the package sits one level up
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
-from model.environment import run_folder, supply  # noqa: E402
-from model.records import read_table  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.environment import run_folder, supply  # noqa: E402
+from benches.records import read_table  # noqa: E402
 
 COLUMNS = ["time", "clk", "outp", "outn"]
 EDGE_TOLERANCE = 0.5e-9

@@ -6,9 +6,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from model import measure, transfer  # noqa: E402
-from model.environment import run_folder  # noqa: E402
-from model.records import RecordError, read_table  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
+from benches.records import RecordError, read_table  # noqa: E402
+from model import transfer  # noqa: E402
 
 COLUMNS = ["code", "iout", "ioutb"]
 

@@ -5,9 +5,10 @@ from pathlib import Path
 # run as a script from the project root, so the package sits one level up
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, sfdr, tone  # noqa: E402
-from model.environment import run_folder, supply  # noqa: E402
-from model.records import read_table  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.environment import run_folder, supply  # noqa: E402
+from benches.records import read_table  # noqa: E402
+from model import sfdr, tone  # noqa: E402
 
 COLUMNS = ["time", "clk_cal", "rst_n", "ready", "outp", "outn", "ivdd"]
 TRIM_COLUMNS = ["time", "cal_err"] + [f"trim_{bit}" for bit in range(64)]

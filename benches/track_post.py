@@ -3,9 +3,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import tracking  # noqa: E402
-from model.environment import run_folder  # noqa: E402
-from model.records import RecordError, read_table  # noqa: E402
+from benches import tracking  # noqa: E402
+from benches.environment import run_folder  # noqa: E402
+from benches.records import RecordError, read_table  # noqa: E402
 
 
 def main():

@@ -123,7 +123,7 @@ model/search.py replays the search of the logic (rtl/dalsine_search.sv) on these
    * - worst_step, code_0 to code_15
      - the cell with the worst step error, and the final codes
 
-``make calsweep`` runs ``signoff sim signoff/dalsine.toml calibration --corner CORNER --samples 20 -j 2 --out build/calsweep/CORNER`` at tt, slow_cold and fast_hot, one corner after another, and model/calsweep.py summarises the runs. Every figure is from the schematic of the blocks as they are in this tree. A run that fails counts against both step limits. The worst step error and margin are over the runs that finished.
+``make calsweep`` runs ``signoff sim signoff/dalsine.toml calibration --corner CORNER --samples 20 -j 2 --out build/calsweep/CORNER`` at tt, slow_cold and fast_hot, one corner after another, and benches/calsweep.py summarises the runs. Every figure is from the schematic of the blocks as they are in this tree. A run that fails counts against both step limits. The worst step error and margin are over the runs that finished.
 
 The first sweep, on the cells as first landed (schematic), failed at every corner: runs whose trim
 fell at the major carry (6 of 20 at tt and slow_cold, 3 at fast_hot; design note "Trim not monotonic
@@ -222,7 +222,7 @@ Cells against the replica over the corners
 benches/track.sp holds the bias block at FS 160, the array and the replica. Each cell's X node goes
 through a CAL switch of its steering cell's size into a copy of VPRE, and the replica's branches go
 one at a time into CAL at the same level. It takes operating points at trim codes 8, 0, 1 and 15 for
-every cell and one for each branch (benches/track_post.py, model/tracking.py). The figures below
+every cell and one for each branch (benches/track_post.py, benches/tracking.py). The figures below
 come from ``signoff sim signoff/dalsine.toml track`` at the three corners and ``signoff sim
 tools/crossed.toml track`` (``make crossed``) at the crossed ones, on the extracted array. The plan
 asks for every cell within ±2% of its branch, every branch share within ±0.2% and a trim step of

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.records import RecordError
 from model import tone, transfer
-from model.records import RecordError
 from model.stimulus import decode, pwl_source, time_text
 
 CELLS = transfer.SEGMENTS

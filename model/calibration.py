@@ -3,8 +3,8 @@ import re
 
 import numpy as np
 
+from benches.records import RecordError
 from model import search
-from model.records import RecordError
 
 STEP_LIMIT = 0.015
 STEP_LIMIT_TIGHT = 0.0075

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks, crossing, measure, search, sfdr, tone, transfer
-from model.records import MeasureError, RecordError, read_table
+from benches import crossing, measure
+from benches.records import MeasureError, RecordError, read_table
+from model import blocks, search, sfdr, tone, transfer
 
 STEP_LIMIT = 0.015
 STEP_LIMIT_TIGHT = 0.0075

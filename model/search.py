@@ -2,8 +2,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from benches.records import RecordError
 from model import transfer
-from model.records import RecordError
 
 CELLS = transfer.SEGMENTS
 CODES = 16

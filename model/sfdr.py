@@ -1,7 +1,7 @@
 import numpy as np
 
+from benches.records import MeasureError, RecordError
 from model import tone
-from model.records import MeasureError, RecordError
 
 POINTS_PER_SAMPLE = 16
 RECORD_LENGTH = POINTS_PER_SAMPLE * tone.ANALYSED_SAMPLES

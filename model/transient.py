@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import crossing, sfdr, tone
-from model.records import MeasureError, RecordError, read_table
+from benches import crossing
+from benches.records import MeasureError, RecordError, read_table
+from model import sfdr, tone
 
 POINTS = sfdr.POINTS_PER_SAMPLE
 TICK = tone.CLOCK_PERIOD / POINTS

@@ -5,8 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure  # noqa: E402
-from model.records import read_table  # noqa: E402
+from benches import measure  # noqa: E402
+from benches.records import read_table  # noqa: E402
 
 CONFIG = "signoff/dalsine.toml"
 RUNS = Path("build/signoff/dalsine.sim.step/spec/step")

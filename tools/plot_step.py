@@ -8,7 +8,7 @@ import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from model.records import read_table  # noqa: E402
+from benches.records import read_table  # noqa: E402
 
 # the step bench's full-scale codes reach the switches at these clock edges (benches/step.sp)
 UP = 407.05e-9

@@ -9,8 +9,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from benches.records import read_table  # noqa: E402
 from model import sfdr, tone, transfer  # noqa: E402
-from model.records import read_table  # noqa: E402
 
 
 def main(argv):

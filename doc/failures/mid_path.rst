@@ -123,7 +123,7 @@ were dropped:
 What is left
 ------------
 
-The crossing bench splits its own residual by what moves in each step (model/crossing.py,
+The crossing bench splits its own residual by what moves in each step (benches/crossing.py,
 residual_split: a least-squares fit over the 64 steps, adding the units moved by direction and
 MID's current change, then an area for each kind of cell move weighted by the cell's current).
 The figures below come from the crossing bench at the three corners in CI's run of commit 488bead,

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from model.records import MeasureError, RecordError
+from benches.records import MeasureError, RecordError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("midop_post", ROOT / "benches" / "midop_post.py")
 midop_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(midop_post)

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from model.records import RecordError
+from benches.records import RecordError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "flow"
 
 spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")

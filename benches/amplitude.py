@@ -1,7 +1,7 @@
 import numpy as np
 
+from benches.records import MeasureError, RecordError
 from model import sfdr, tone, transfer
-from model.records import MeasureError, RecordError
 
 LIMIT_PCT = 0.1
 SAMPLES_PER_CYCLE = tone.ANALYSED_SAMPLES / tone.CYCLES

@@ -4,10 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import amplitude, sfdr, tone, transfer
-from model.records import MeasureError, RecordError
+from benches import amplitude
+from benches.records import MeasureError, RecordError
+from model import sfdr, tone, transfer
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("fs255_post", ROOT / "benches" / "fs255_post.py")
 fs255_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(fs255_post)

@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure
-from model.records import MeasureError, RecordError
+from benches import measure
+from benches.records import MeasureError, RecordError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 FREQUENCY = 2e6 * 10 ** (np.arange(21) / 10)
 
 

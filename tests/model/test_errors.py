@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, crossing, errors, search, sfdr, tone, transfer
-from model.records import MeasureError, RecordError
+from benches import crossing
+from benches.records import MeasureError, RecordError
+from model import blocks, errors, search, sfdr, tone, transfer
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 FULL_SCALE = 4e-3
 TRIM_STEP = 0.01
 

@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import crossing
-from model.records import MeasureError, RecordError
+from benches import crossing
+from benches.records import MeasureError, RecordError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
 RAMP = 100e-12
 CELL = 250e-6

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import crossing, tone, transfer
-from model.records import MeasureError, RecordError
+from benches import crossing
+from benches.records import MeasureError, RecordError
+from model import tone, transfer
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = ROOT / "benches" / "crossing_codes.inc"
 VDD = 1.8
 SPACING = 5e-12

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.records import MeasureError, RecordError, read_values
+from benches.records import MeasureError, RecordError, read_values
 
 RESULT_FILE = "calibration.txt"
 FAILURE_FILE = "calibration.failed"

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import measure, tracking
-from model.records import MeasureError, RecordError
+from benches import measure, tracking
+from benches.records import MeasureError, RecordError
 
 
 def ideal_currents(cell_scale=None, branch_scale=None, step=0.01):

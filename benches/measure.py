@@ -1,7 +1,7 @@
 import numpy as np
 
+from benches.records import MeasureError, RecordError
 from model import transfer
-from model.records import MeasureError, RecordError
 
 SETTLE_BAND = 0.005
 LEVEL_SPAN = 1e-9

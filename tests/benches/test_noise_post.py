@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from model.records import MeasureError, RecordError
+from benches.records import MeasureError, RecordError
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("noise_post", ROOT / "benches" / "noise_post.py")
 noise_post = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(noise_post)

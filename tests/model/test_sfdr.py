@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
+from benches.records import MeasureError, RecordError
 from model import sfdr, tone, transfer
-from model.records import MeasureError, RecordError
 
 POINTS = np.arange(sfdr.RECORD_LENGTH)
 

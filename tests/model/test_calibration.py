@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
+from benches.records import RecordError
 from model import calibration, transfer
-from model.records import RecordError
 
 STEPS = transfer.design_steps() * 4e-3
 
@@ -142,7 +142,7 @@ def load_bench():
     import importlib.util
     from pathlib import Path
 
-    path = Path(__file__).resolve().parents[1] / "benches" / "calibration.py"
+    path = Path(__file__).resolve().parents[2] / "benches" / "calibration.py"
     spec = importlib.util.spec_from_file_location("calibration_bench", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

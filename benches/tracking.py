@@ -1,6 +1,6 @@
 import numpy as np
 
-from model.records import MeasureError
+from benches.records import MeasureError
 
 CELLS = 16
 BRANCHES = 8

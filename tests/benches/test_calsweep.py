@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from model import calsweep
-from model.records import MeasureError, RecordError
+from benches import calsweep
+from benches.records import MeasureError, RecordError
 
 BRANCHES = np.array([38.6, 114.4, 185.7, 250.0, 304.6, 347.5, 377.1, 392.1])
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.records import RecordError, read_table, read_values
+from benches.records import RecordError, read_table, read_values
 
 TABLE = """ time                 clk_cal              ready                outp
  0.000000000000000e+00  0.000000000000000e+00  1.800000000000000e+00  1.799000000000000e+00

@@ -8,7 +8,7 @@ import pytest
 
 from model import tone, transfer
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = ROOT / "benches" / "tone_words.inc"
 VDD = 1.8
 

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
+from benches.records import RecordError
 from model import search, transfer
-from model.records import RecordError
 
 FULL_SCALE = 4e-3
 STEPS = transfer.design_steps() * FULL_SCALE

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import measure, tone, transfer
-from model.records import MeasureError, RecordError
+from benches import measure
+from benches.records import MeasureError, RecordError
+from model import tone, transfer
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
 LN200 = math.log(200)
 

@@ -5,10 +5,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import crossing, sfdr, tone, transfer, transient
-from model.records import MeasureError, RecordError
+from benches import crossing
+from benches.records import MeasureError, RecordError
+from model import sfdr, tone, transfer, transient
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SPACING = 10e-12
 SWING = 0.1
 TAU = 60e-12

@@ -121,9 +121,9 @@ Layout of the project
 |---|---|
 | spice/ | one hand-written subcircuit a block, and dalsine_core.spice connecting them |
 | rtl/ | the logic in SystemVerilog, and the wrapper for ngspice's d_cosim |
-| benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit |
-| model/ | measurement routines (SFDR, settling, sub-step error, power, ready cycles, tracking, the segment crossing, the amplitude of a tone cycle), the replayed trim search, the calibration sweep, the error model with its block decks' generator, and the stimulus generators |
-| tests/ | pytest tests, and their own inputs in tests/cases/ |
+| benches/ | ngspice decks, their post scripts, the output load and the logic's co-simulation subcircuit, and the benches' own measurement routines and record reading (settling, sub-step error, power, ready cycles, tracking, the segment crossing, the amplitude of a tone cycle, the calibration sweep's summary) |
+| model/ | the error model: its block decks' generator and reading, the replayed trim search, the transfer, the tone and its SFDR routine, the split of the top records by what moves, and the stimulus generators |
+| tests/ | pytest tests, those of the benches' routines in tests/benches/ and of the model in tests/model/, and their own inputs in tests/cases/ |
 | doc/ | the datasheet, block references, the error model, the design review, verification records, and a note for each design failure |
 | flow/ | the logic's configuration and SDC for the stock OpenROAD flow, its run script and the script that times each corner alone |
 | tools/ | the co-simulation build, the device count, the array layout script and its picture, the joining of the extracted fingers (with its extraction configuration), and the configuration of the crossed corners |
