@@ -159,9 +159,9 @@ Review of the specification as built
 ------------------------------------
 
 The circuit as built was read block by block, CI's run on a clean clone was repeated on a machine of
-the project's kind and its top records were split by what moves in each sample. The findings on the
-MID path are listed here with their repairs. The findings on the error model and on CI's cost are
-open and are not in this table.
+the project's kind and its top records were split by what moves in each sample. Each finding is
+listed here with its repair, those on the MID path first, then those on the error model and on CI's
+cost.
 
 .. list-table::
    :header-rows: 1
@@ -216,12 +216,52 @@ open and are not in this table.
      - The locked residual depended on which steps were played: any 24 consecutive steps of the top records gave 0.58 to 0.84 mV·ns at tt against 0.72 over all 256.
      - medium
      - The crossing bench plays 64 consecutive steps, which lie within 10% of the whole period on the top records.
-     - Crossing bench (model/crossing.py, tests/test_crossing.py).
+     - Crossing bench (benches/crossing.py, tests/test_crossing.py).
    * - P5
      - A delay for each direction hides their skew, which alone leaves a second harmonic: 50 ps gives 57.4 dB.
      - medium
      - Row delay_skew of the project's own, at most 30 ps at every corner.
      - Crossing bench at three corners in CI.
+   * - S8
+     - With six bisections the comparator's trip point ends at ±787.5 nA, and the model only rejected ±792 nA or more, so a comparator stuck at one decision passed.
+     - medium
+     - The model reads the window (±0.8 µA) and the number of bisections from the comparator deck that ran, and fails a trip within one step (25 nA) of the window's edge, so at ±775 nA or beyond.
+     - tests/model/test_errors.py: trips at ±787.5 and ±776 nA fail, at ±762.5 and ±774 nA pass, a deck without its bisection lines fails.
+   * - S9
+     - The model's terms had no test that could fail: compliance was tested only at 0, the MID ratio only at 1, MID's level never, and the unit-area and MID-charge terms only at zero.
+     - medium
+     - Known-answer tests for each term in both directions. Compliance now comes from a DC sweep of each output by −0.1 V with the cells held, 0.015 to 0.019%/V at the three corners, where the fit to the words' levels gave −0.17 to +0.50%/V of noise.
+     - tests/model/test_errors.py. 33 mutations (signs, factors of 2, swapped directions, a term left out) applied one at a time to a copy of the model each failed the suite.
+   * - S10
+     - The worst-of-edges test could not fail on a sum, since one edge had zero shift in both records.
+     - low
+     - Both edges shift by unequal nonzero amounts, in both orders.
+     - tests/benches/test_measure.py, test_crossing_shift_is_the_worst_in_both_orders.
+   * - S11
+     - The model played the pin-FS cell record whenever the file existed, whatever its FS was.
+     - low
+     - The record is read exactly when FS is not 160, and a run fails if it is missing then or present otherwise.
+     - tests/model/test_errors.py.
+   * - S12
+     - The model's path deck carried eight of MID's sixteen switches, fitted MID's capacitance to its steps and had no cell-move terms; the model read 4.7 dB above the transistors at tt.
+     - high
+     - The path deck holds all sixteen cells (cells 8 to 15 as held cells with their switches), takes MID's capacitance from AC (245 to 247 fF) and fits a delay, a unit area and a boundary area for each direction with MID's measured charge. The cell-move kinds are not in the form: on the top records they took the held-out residual down by 0.005 to 0.015 mV·ns, and fitted to the path deck's steps they traded against the delays (Error model, Parameters).
+     - ``make top_split`` on the top records, and the model without mismatch against the top bench at three corners (Verification records, The model against the transistors).
+   * - S13
+     - CI did not fit a slower machine: 52 CPU minutes a top run and 121 s a model run on the project's slowest machine, over 200 minutes on two cores.
+     - high
+     - Each bench's CPU is held as a share of a top run (README, Simulation cost): the flow, step, crossing, cmp and model runs were cut, the model's planted fault moved to the one-run row, and the top run lost 8%.
+     - Two-core CI in the README. Open, on the pending list.
+   * - P2
+     - Shares of a top run did not bound CI's time: CI came to 5.4 top runs, 130 to 141 minutes on two cores of the slowest machine.
+     - high
+     - The top run was to cost at most 0.7 of commit b022c8f's. With the same codes and an SFDR within 0.2 dB it reached 0.92: device bypass moved the codes and looser truncation moved the SFDR by up to 1 dB (design note "Top bench over its time limit").
+     - Side-by-side top runs at tt (design note "Top bench over its time limit"). Open, on the pending list.
+   * - P3
+     - The model's share was smaller than its path deck alone, and the richer form needs more.
+     - high
+     - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; bypass, the trapezoidal rule and held cells cut a run from 27 to about 12.5 s. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical; the replica-width fault and its 20 reruns were retired.
+     - The fault in CI (row sfdr_model_typical); model CPU in the README. The share of 1/60 is missed.
 
 Review of the changed MID path
 ------------------------------

@@ -35,3 +35,82 @@ in the device evaluations of every switch cell at each of those points. The ledg
 not held. In CI's run after the substep bench was rebuilt, the three top runs took 25.1 to 25.7
 minutes of CPU each, against 31.6 to 36.2 in the CI runs before, since the machine carried less
 load at the same time.
+
+Three tenths less CPU time
+--------------------------
+
+The top run was next to cost at most 0.7 of the run of commit b022c8f, measured side by side, with
+the same codes and an SFDR within 0.2 dB on the same circuit. Alone on one core each at tt
+(``signoff sim signoff/dalsine.toml top --corner tt``), commit b022c8f's run took 486 s and 182,435
+Newton iterations, and the circuit of commit 7bd4b8e 490 s and 182,995 iterations, 57.19 dB with
+codes 8 8 9 7 8 8 8 8 8 8 8 8 8 9 8 8. Variants of the latter were then run at tt, eight simulations
+sharing the machine, so their iterations are the measure of cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Variant
+     - Iterations
+     - SFDR (dB)
+     - Codes
+   * - sample clock restarted 44 ns before READY, first word 38 ns after it (kept)
+     - 168,356
+     - 57.21
+     - the same
+   * - and device bypass
+     - 169,179
+     - 57.27
+     - cells 3 and 12 moved
+   * - and truncation tolerance 10, 14, 20, 28 (xtrtol, which sets trtol with XSPICE devices)
+     - 157,298 to 121,947
+     - 57.33, 57.27, 56.83, 57.74
+     - the same
+   * - the same at 14, slow_cold and fast_hot, against CI's run of commit 3850bdc
+     - 129,507, 138,946
+     - 55.06 (56.07), 56.63 (57.10)
+     - the same
+   * - and Gear integration
+     - stopped at 8.6 min, slower than the trapezoidal rule
+     -
+     -
+   * - and xmu 0.45
+     - 169,316
+     - 57.37
+     - the same
+   * - and 200 ps sample clock edges
+     - 176,842
+     - 57.18
+     - the same
+   * - and the calibration clock stopped after READY
+     - 167,955
+     - 57.10
+     - the same
+   * - and the matched line as its 50 Ω input, the far end read 200 ps later
+     - 167,784
+     - 57.08
+     - the same
+   * - and an ideal lossless line
+     - stopped with a time step too small at 4 ns
+     -
+     -
+   * - and device bypass with reltol 3e-4
+     - 253,553
+     - 57.33
+     - the same
+   * - and device bypass with a voltage tolerance of 10 nV and a current tolerance of 10 fA
+     - 174,018
+     - 57.29
+     - the same
+   * - and a Newton limit of 20 a point
+     - 169,179 (with bypass, as without)
+     - 57.27
+     - cells 3 and 12 moved
+
+Device bypass took a third off the run by leaving unchanged devices unevaluated, but the search
+then decided two cells differently, and with tolerances tight enough to keep the codes it saved
+nothing. A looser truncation tolerance took up to a third off, but
+moved the SFDR by up to 1 dB at slow_cold. The clock edges, the calibration clock and the output
+line cost little. Only the restart of the sample clock was kept, 8% fewer iterations with the same
+codes and 0.01 dB more, so the top run stays at about 0.92 of commit b022c8f's, against the ledger's
+0.7.
