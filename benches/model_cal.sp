@@ -80,7 +80,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
-option bypass=1
 dc vstate 0 7 1
 wrdata model_cal.txt i(vreplica) i(vcell0) i(vcell1) i(vcell2) i(vcell3) i(vcell4) i(vcell5) i(vcell6) i(vcell7) i(vcell8) i(vcell9) i(vcell10) i(vcell11) i(vcell12) i(vcell13) i(vcell14) i(vcell15)
 destroy

@@ -64,7 +64,6 @@ set wr_vecnames
 * 25 ps pole does not ring
 option klu
 option method=trap xmu=0.45
-option bypass=1
 
 * the cells' compliance from each output's meter stepped by -0.1 v, alone and with the other, every
 * latch held; it runs ahead of the save list so that its plot keeps every cell's meter
