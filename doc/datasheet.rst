@@ -98,7 +98,7 @@ Results
 Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low). "Extracted" marks a bench that holds the drawn array's extraction with every
 other block as schematic with estimated wire loads; "schematic" one without the array; "model" the
-error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit 3850bdc, the model's with 20
+error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit cab03e9, the model's with 20
 mismatch samples at each corner, except the noise estimate, the FS range and the flow's area and
 power, which name their own runs.
 
@@ -115,24 +115,24 @@ power, which name their own runs.
    * - SFDR, 20.5 MHz tone, calibrated
      - ≥ 45 dB
      - 57.2 dB
-     - 56.1 dB
+     - 55.9 dB
      - 57.1 dB
      - top, extracted
    * - SFDR, worst of 20 calibrated mismatch runs
      - ≥ 45 dB
-     - 54.7 dB
-     - 54.7 dB
-     - 55.7 dB
+     - 54.0 dB
+     - 53.6 dB
+     - 54.3 dB
      - model
    * - SFDR without mismatch
      - ≥ 45 dB at tt
-     - 59.3 dB
+     - 59.6 dB
      -
      -
      - model
    * - model against transistors, SFDR
      - ≤ 3 dB at tt
-     - 2.1 dB
+     - 2.4 dB
      -
      -
      - model, top
@@ -157,26 +157,26 @@ power, which name their own runs.
    * - full-scale step settled to 0.5%
      - ≤ 3 ns
      - 1.00 ns
-     - 1.51 ns
+     - 1.50 ns
      - 0.87 ns
      - step, extracted
    * - step 0 to 128 and back, settled to 0.5%
      - ≤ 3 ns (own row)
-     - 1.38 ns
-     - 1.75 ns
-     - 1.26 ns
+     - 1.39 ns
+     - 1.74 ns
+     - 1.25 ns
      - step, extracted
    * - rise against fall delay, 64 tone steps
      - ≤ 30 ps (own row)
      - 17 ps
-     - 22 ps
+     - 21 ps
      - 23 ps
      - crossing, extracted
    * - transient residual, 64 tone steps, rms
      - 0.4 mV·ns aimed
      - 0.49 mV·ns
      - 0.64 mV·ns
-     - 0.47 mV·ns
+     - 0.46 mV·ns
      - crossing, extracted
    * - worst interpolated sub-step, DC
      - ≤ 0.5 sub-step at slow_cold
@@ -210,13 +210,14 @@ power, which name their own runs.
      - noise, extracted
    * - logic setup, hold slack, violations
      - ≥ 0, ≥ 0, 0
-     - 0.142 ns, 0.106 ns, 0
+     - 0.130 ns, 0.109 ns, 0
      -
      -
      - flow, slow and fast Liberty with 5% derate
 
-The error model reads 2.1 dB above the transistors on the tone at tt, within the 3 dB goal, so its
-SFDR over mismatch is optimistic by about that much (design note "Model against the transistors").
+The error model reads 2.4 dB above the transistors on the tone at tt, within the 3 dB goal, and 3.5
+and 1.4 dB above them at slow_cold and fast_hot, so its SFDR over mismatch is optimistic by about
+that much (Verification records, The model against the transistors).
 The stretch rows are printed but gate nothing: 50 dB of model SFDR is met at every corner, and steps
 within 0.75% hold in 15, 9 and 9 runs of 20.
 

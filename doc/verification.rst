@@ -592,6 +592,86 @@ The static parts agree within 1 dB and the whole tone is 3.8 to 4.8 dB apart, ag
 3 dB at tt and the plan's aim of 1 dB (design note "Model against the transistors"). The model's
 own figures over mismatch are in its reference (Error model, Figures).
 
+The model against the transistors
+---------------------------------
+
+With all sixteen MID switches on its path deck and MID's capacitance from AC, the model without
+mismatch (``signoff sim signoff/dalsine.toml model --corner CORNER --samples 0``, commit cab03e9)
+stands beside the top bench of CI's run held to two cores of commit cab03e9, both with the drawn
+array's extraction and every other block schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model SFDR
+     - Model, levels alone
+     - Top bench SFDR
+     - Top bench, settled transfer
+     - Apart
+   * - tt
+     - 59.61 dB
+     - 62.28 dB
+     - 57.21 dB
+     - 61.23 dB
+     - 2.40 dB
+   * - slow_cold
+     - 59.41 dB
+     - 62.25 dB
+     - 55.94 dB
+     - 61.31 dB
+     - 3.47 dB
+   * - fast_hot
+     - 58.46 dB
+     - 62.29 dB
+     - 57.09 dB
+     - 61.13 dB
+     - 1.37 dB
+
+The specification's 3 dB at tt is met (goal sfdr_agreement_db in CI). The plan's aim of 1 dB at every
+corner is not: the model still reads 1.4 to 3.5 dB high. MID's charge takes the model from 62.2 to
+59.6 dB at tt, and its delay, unit and boundary terms take little more, while the transistors lose
+4.0 to 5.4 dB from their settled transfer.
+
+The form was first tried on the top bench's own records of CI's run of commit 3850bdc, the same
+circuit (``make top_split TOP_RECORDS=... TOP_START=4.111e-6``, model/transient.py): each of the 256
+analysed samples' area against its settled level, fitted on alternate samples and scored on the
+others, and the record replayed from its settled levels with the fitted areas.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Terms
+     - tt
+     - slow_cold
+     - fast_hot
+   * - a delay for each direction and a constant: held-out rms, replayed SFDR
+     - 0.44 mV·ns, 61.23 dB
+     - 0.62 mV·ns, 61.33 dB
+     - 0.45 mV·ns, 61.14 dB
+   * - and the units moved by direction and MID's current change
+     - 0.32 mV·ns, 57.59 dB
+     - 0.45 mV·ns, 56.30 dB
+     - 0.29 mV·ns, 57.39 dB
+   * - and an area for each kind of cell move, weighted by the cell's current
+     - 0.31 mV·ns, 57.35 dB
+     - 0.43 mV·ns, 55.67 dB
+     - 0.28 mV·ns, 57.37 dB
+   * - the measured areas replayed, one point a sample
+     - 56.63 dB
+     - 55.33 dB
+     - 56.99 dB
+   * - the record itself
+     - 57.19 dB
+     - 56.07 dB
+     - 57.10 dB
+
+The full set replays the records within 0.16, 0.40 and 0.27 dB. On this circuit the units and MID's
+current change carry most of the transient, and the kinds of cell move add 0.01 to 0.02 mV·ns. The
+review's split of an earlier circuit (0.69, 0.98, 0.59 mV·ns with delays alone) is not reproduced
+because the MID path has since been repaired. The one-point replay of the measured areas itself lies
+0.1 to 0.7 dB below the records, which bounds how closely a form of one area a sample can follow them.
+
 Supply through the package
 --------------------------
 

@@ -17,8 +17,8 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone of commit 3850bdc (`make check`,
-8 cores); later commits changed documents only. The array is drawn, and every bench that holds it
+The figures below come from CI's whole `signoff run` on a clean clone of commit cab03e9 (`make check`,
+held to two cores); later commits changed documents and the pending list only. The array is drawn, and every bench that holds it
 simulates its extraction (Cells and bias reference, Extraction); every other block is schematic,
 with estimated wire loads, and the logic is co-simulated where the bench has it. The comparator and
 shape rows hold 20 mismatch samples at each corner, and the worst sample is given. The model rows
@@ -28,29 +28,29 @@ estimate and the curves, is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
-| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 57.2 dB | 56.1 dB | 57.1 dB | top |
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 57.2 dB | 55.9 dB | 57.1 dB | top |
 | READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
 | Power playing the tone | ≤ 18 mW at tt | 9.06 mW | | | top |
-| Full-scale step settled to 0.5% | ≤ 3 ns | 1.00 ns | 1.51 ns | 0.87 ns | step |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.00 ns | 1.50 ns | 0.87 ns | step |
 | Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
 | Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
 | Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.52% | | | shape |
-| SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 54.7 dB | 54.7 dB | 55.7 dB | model |
-| SFDR without mismatch (model) | ≥ 45 dB at tt | 59.3 dB | | | model |
-| Model against the transistors, SFDR | ≤ 3 dB at tt | 2.1 dB | | | model, top |
+| SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 54.0 dB | 53.6 dB | 54.3 dB | model |
+| SFDR without mismatch (model) | ≥ 45 dB at tt | 59.6 dB | | | model |
+| Model against the transistors, SFDR | ≤ 3 dB at tt | 2.4 dB | | | model, top |
 | Runs with every step within 1.5% after trim (model) | ≥ 19 of 20 at slow_cold | 20 of 20 | 20 of 20 | 20 of 20 | model |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
-| Flow violations, worst setup and hold slack (slow and fast Liberty, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 0.142 ns, 0.106 ns | | | flow |
+| Flow violations, worst setup and hold slack (slow and fast Liberty, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 0.130 ns, 0.109 ns | | | flow |
 | Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
 | CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
-| Rise against fall delay, 64 tone steps (own row) | ≤ 30 ps | 17 ps | 22 ps | 23 ps | crossing |
-| Step 0 to 128 and back, the one that moves MID most, settled to 0.5% (own row) | ≤ 3 ns | 1.38 ns | 1.75 ns | 1.26 ns | step |
+| Rise against fall delay, 64 tone steps (own row) | ≤ 30 ps | 17 ps | 21 ps | 23 ps | crossing |
+| Step 0 to 128 and back, the one that moves MID most, settled to 0.5% (own row) | ≤ 3 ns | 1.39 ns | 1.74 ns | 1.25 ns | step |
 | SFDR aim (printed) | ≥ 57 dB at tt, ≥ 55 dB | met | met | met | top |
-| Transient residual of 64 tone steps, rms (printed against the aim) | ≤ 0.4 mV·ns | 0.49 mV·ns | 0.64 mV·ns | 0.47 mV·ns | crossing |
+| Transient residual of 64 tone steps, rms (printed against the aim) | ≤ 0.4 mV·ns | 0.49 mV·ns | 0.64 mV·ns | 0.46 mV·ns | crossing |
 
 The worst step after trim is 1.03%, 1.31% and 1.29% at tt, slow_cold and fast_hot, and 15, 9 and 9
 runs of 20 hold every step within 0.75% (the stretch row). The settled transfer (the mean of the
-last quarter of each sample) gives 61.1 to 61.3 dB, so the dynamic error still costs 4 to 5 dB, from
+last quarter of each sample) gives 61.1 to 61.3 dB, so the dynamic error still costs 4.0 to 5.4 dB, from
 6 to 9 dB before the MID path was repaired (design note "The MID path"). The MID path's own figures,
 with the runs that made them, are in the verification records: the MID switch keeps at least 53 mV
 over its Vdsat and X gives up at most 3.1 fC a move at every corner and crossed corner (MID path
@@ -82,10 +82,11 @@ comparator reference, Verification). The calibration sweep, the tracking and cmp
 this paragraph come from runs before the MID path was repaired, which lowered VBC and changed the
 steering switches, and were not taken again.
 
-The error model reads 2.1 dB above the top bench on the tone at tt (59.3 against 57.2 dB), within
-the goal of 3 dB. The model itself was not changed; the transistors came closer to it once the MID
-path was repaired. Its worst SFDR over mismatch is still optimistic by about that much (design note
-"Model against the transistors").
+The error model reads 2.4 dB above the top bench on the tone at tt (59.6 against 57.2 dB), within
+the goal of 3 dB, and 3.5 and 1.4 dB above it at slow_cold and fast_hot, against the plan's aim of
+1 dB (Verification records, The model against the transistors). Its path deck carries all sixteen
+MID switches and takes MID's capacitance from AC (Error model). Its worst SFDR over mismatch is
+optimistic by about as much.
 
 ![tone at typical](doc/top_tt.png)
 
@@ -131,50 +132,55 @@ Layout of the project
 Simulation cost
 ---------------
 
-The whole circuit (dalsine_core) holds 1167 transistors and MOS capacitors with the schematic array
+The whole circuit (dalsine_core) holds 1236 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
-capacitors. The logic is co-simulated as a Verilator library. Time points and CPU times are ngspice's
-own statistics (`rusage all`) from CI's run of `signoff run` on a clean clone of commit b5df7e7, on
-this project's machine with 8 cores, where eight simulations ran at once. The cmp and shape decks
-print no statistics, so their column gives the wall time of a sample from its run folder.
+capacitors. The logic is co-simulated as a Verilator library. Every bench's cost is held as a share
+of one top run measured beside it on the same machine, since machines of the project's kind differ
+by about 1.8 times in speed. The CPU column is user time (`/usr/bin/time`) of one `signoff sim` of each
+bench on commit cab03e9, each held to one core and up to seven at once, so every figure carries the
+same sharing of the machine. The two top runs, commit b022c8f's beside the new one, ran on the two
+cores that CI is held to.
 
-| Bench | Holds | Simulated | Accepted time points | CPU in CI | Time limit |
-|---|---|---|---|---|---|
-| top | dalsine_core, logic, output load | 5.14 us: reset, search, 272 tone samples | 34,694 to 36,571 | 11.3 to 12.1 min | 75 min |
-| step | dalsine_core, logic with CAL_EN low, output load | 508 ns: codes 0 to 255 and back, then 0 to 128 and back | 8,373 to 9,244 | 2.4 to 3.4 min | 25 min |
-| substep | dalsine_datapath with the retiming latches held open and the decoded inputs from bench sources, the load's DC equivalent | 2.57 us, one code every 10 ns | 5,830 | 1.4 min | 15 min |
-| cmp | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons a sample | | 22 s a sample (31 s at most) | 2 min |
-| shape | bias block and the extracted array, DC | 2 operating points a sample | | about 1 s a sample | 1 min |
-| model | a cal deck (bias, extracted array, replica), the cmp bench and a path deck (bias, clock block, extracted array, steering cells 0 to 7, divider, load) in one ngspice process | 8 DC states, 6 comparisons, a 119 ns transient | 1,776 to 2,031 | 20 to 30 s of ngspice a run | 4 min |
-| logic | the RTL in Icarus with a behavioural analog side, and the reset test | six runs from reset, the 256 words and 92 reset points | | under 0.5 s alone | 1 min |
-| flow | the logic, through the stock OpenROAD flow and timed at two corners | | | 5.5 to 6.1 min with two threads (3.8 to 4.2 min of wall time), from four runs outside CI | 15 min |
-| track | bias, array and replica at DC | 4 codes and 8 branches | | seconds; no row uses it, CI does not run it | 2 min |
-| calibration | bias, array and replica at DC, then the cmp bench, in one ngspice process | 24 operating points and 8 comparisons a sample | | 22 s a sample alone; CI does not run it | 2 min |
-| crossing | dalsine_core with the decoded inputs from bench sources, output load; crossing_units the same with every switch's drain current and a 20 ps largest step | 323 ns: the top bench's 16 warm-up words, then its first 64 analysed words, one a clock | 6,226 to 6,849; crossing_units 17,619 to 17,786 (make units) | 1.6 to 2.2 min; crossing_units 2.1 to 3.7 min alone, not in CI | 8 min, crossing_units 12 min |
-| repsel | bias and replica, REPSEL stepped in the search's order (make dr2) | 3.2 us | | 6 s alone; no row uses it, CI does not run it | 10 min |
-| cmp_core | bias, extracted array, steering cells, replica, comparator, two clock receivers | 10 comparisons a branch | | about 3 min of wall time a branch, two at once; no row uses it, CI does not run it | 8 min |
-| noise | dalsine_datapath at a static code with the retiming latches held open, output load | .noise from 1 kHz to 125 MHz, 3 operating points | | 14 s of wall time alone; no row uses it, CI does not run it | 2 min |
-| midcap | dalsine_datapath at a static code with the retiming latches held open, output load, an AC current into MID | cells 0, 7 and 15 selected at one sub-step (make midcap runs 0, 8 and 15), an operating point and AC from 2 to 200 MHz each | | 11 to 12 s alone, 1 s of it analysis; no row uses it, CI does not run it | 2 min |
-| midop | dalsine_datapath at DC with the retiming latches held open, output load, AC probes on the X nodes | 18 operating points and AC at each X (make midop runs it twice a corner at nine corners) | | under a minute a run, most of it reading the models; not in CI | 4 min |
-| top_supply | the top bench with VDD and VSS through the package | as top | 106,824 | 26.6 min alone (make supply); not in CI | 75 min |
+| Bench | Holds | Simulated | CPU | Share of the top run | Plan's share | Time limit |
+|---|---|---|---|---|---|---|
+| top | dalsine_core, logic, output load | 5.04 µs: reset, search, 272 tone samples | 706 s (168,356 Newton iterations) | 1 | at most 0.7 of commit b022c8f's | 75 min |
+| top, commit b022c8f | the same, before the MID path's repair | 5.14 µs | 651 s (182,435 iterations) | 0.92 | | |
+| model, one run | cal deck, comparator, path deck in one ngspice process, then the replay | 8 DC states, 6 comparisons, a DC sweep, AC and a 12-step transient | 18.5 s at tt; 13.3 s a run at slow_cold | 1/38 | 1/60 | 4 min |
+| step | dalsine_core, logic with CAL_EN low, output load | 380 ns: start-up, codes 0 to 255 and back, 0 to 128 and back | 41.7 s at tt, 31.3 s at slow_cold | 1/17 | 1/15 | 25 min |
+| crossing | dalsine_core with the decoded inputs from bench sources, output load | 323 ns: 16 lead-in and 64 tone words, one a clock | 76.7 s at tt | 1/9.2 | 1/10 | 8 min |
+| cmp, one sample | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons | 3.7 s (5 samples in 18.3 s) | 1/190 | 1/150 | 2 min |
+| substep | dalsine_datapath with the retiming latches held open | 2.57 µs, one code every 10 ns | 50.0 s at slow_cold | 1/14 | | 15 min |
+| flow | the logic through the stock OpenROAD flow, timed at two corners | | 89.8 s, one thread | 1/7.9 | | 15 min |
+| logic | the RTL in Icarus, and the reset test | | 0.5 s | | | 1 min |
 
-`bash .ci/run` on a clean clone of commit 3850bdc, with a copy of the shared folder beside it, CI=true
-and an empty HOME, passed in 16.3 minutes of wall time and 94 minutes of CPU on this machine's 8 cores
-(`/usr/bin/time`): 446 tests, SIGNOFF PASS on signoff/dalsine.toml and signoff/dalsine_array.toml,
-and SIGNOFF OPEN on signoff/dalsine_switching.toml, whose block is not drawn yet. The top runs took
-11.3 to 12.1 CPU minutes here, against 29.2 to 30.7 in the run of commit b5df7e7 on another machine
-of the project's kind, so this machine is about 2.5 times as fast for this work.
-CI held to two cores was not measured for this commit. A run of commit 488bead held to two cores
-(`taskset -c 0,1`) was stopped after 94 minutes, once its step row had failed, with its faults and
-the array's configuration still to run, while other simulations ran on the other six cores.
-At 94 CPU minutes here, two cores need at least 47 minutes of wall time on this machine. Scaled to
-the slowest machine of the project's kind (52 CPU minutes a top run against 11.7 here) that is about
-420 CPU minutes, or 210 minutes on two cores, well over the 120 minutes that CI is allowed, so CI's
-cost on two cores is on the pending list.
+The benches that no row uses (track, calibration, repsel, cmp_core, noise, midcap, midop,
+crossing_units, top_supply) are not run by CI and keep the costs recorded in the verification records
+and design notes.
 
-The plan's ledger is held for the top bench's time points, the substep bench, the cmp samples and
-the shape row. It is missed for the model, 46.5 s a run alone against 30 s (design note "Model over
-its time ledger"), and for the top bench's CPU time, which the rebuilt circuit did not cut by a
-quarter (design note "Top bench over its time limit").
+The top run restarts the sample clock 44 ns before READY and starts the tone 38 ns after it, 8% fewer
+Newton iterations than before with the same codes and an SFDR within 0.13 dB at every corner. Beside
+commit b022c8f's run it took 1.08 times as long in this measurement, though with 0.92 of the
+iterations, since each iteration cost 18% more on its core. An earlier pair on two other cores, commit
+b022c8f against commit 7bd4b8e before the clock's restart was moved, took 486 and 490 s for 182,435 and
+182,995 iterations, the same cost an iteration, which puts the new run at about 0.93. The plan's 0.7
+is not met: device bypass changed two trim codes and a looser truncation tolerance moved
+the SFDR by up to 1 dB (design note "Top bench over its time limit"). The model's sixtieth is not met
+either (design note "Model over its time ledger"). The crossing run stays at 1/9.2: eight lead-in words
+in place of sixteen moved its residual by 0.10 mV·ns at tt and a 0.5 ns step limit by 0.017, so only
+device bypass and a 0.2 ns limit were kept. The model's planted fault now reruns one model run, and
+the step and cmp benches were cut within their shares and the flow to 90 s.
+
+`bash .ci/run` on a clean clone of commit cab03e9, with a copy of the shared folder beside it, CI=true
+and an empty HOME, held to two cores (`taskset -c 0,1`), passed in 33.7 minutes of wall time and 65
+minutes of CPU (`/usr/bin/time`): 496 tests, SIGNOFF PASS on signoff/dalsine.toml and
+signoff/dalsine_array.toml, and SIGNOFF OPEN on signoff/dalsine_switching.toml, whose block is not
+drawn yet. Its three top runs took 643 to 727 s each, so the whole CI's CPU is 5.7 of its own top
+runs against the plan's 4.2. On all eight cores the same commit passed in 10.6 minutes of wall time
+and 52 minutes of CPU, its top runs 501 to 519 s each. Scaled to the slowest machine of the project's
+kind, by 52 over the 8.1 CPU minutes that commit b022c8f's top run took here alone, the two-core run
+comes to 217 minutes; by 52 over its 10.9 minutes beside the new run on the two cores CI used, to
+162 minutes. Either is over the plan's 100 minutes and CI's 120, so CI's cost on two cores stays on
+the pending list with the shares that it misses. A first two-core run, of commit 9304880, failed
+after 31.6 minutes at one model sample (design note "Model over its time ledger").
 
 Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
