@@ -36,7 +36,7 @@ The architecture was reviewed before design work by readers who had only the req
      - The SFDR figure depended on the way it was computed (59.9 dB at one point a sample, 62.2 dB at 16), and counting the DC bin caps SFDR at 45 dB for a 0.28% offset.
      - medium
      - One routine in model/sfdr.py serves the top bench and the model, and the spur search starts at the first bin above DC.
-     - tests/test_sfdr.py: 62.16 dB on the ideal transfer, a planted spur, a DC offset, unequal spurs in both orders, a missing or garbled record.
+     - tests/model/test_sfdr.py: 62.16 dB on the ideal transfer, a planted spur, a DC offset, unequal spurs in both orders, a missing or garbled record.
    * - DR6
      - The charge on MID between segments lowers SFDR by 1.3 to 3.8 dB against a static model.
      - medium
@@ -46,7 +46,7 @@ The architecture was reviewed before design work by readers who had only the req
      - Steps at plus and minus 1.48% antisymmetric about mid-scale meet the 1.5% row and give 44.3 dB.
      - low
      - The budget is a post-trim sigma, and the model row judges SFDR directly.
-     - tests/test_sfdr.py: that pattern gives 44.3 dB.
+     - tests/model/test_sfdr.py: that pattern gives 44.3 dB.
    * - DR8
      - FS handed back in the cycle that READY rose, so the first tone samples have the wrong amplitude.
      - low
@@ -121,12 +121,12 @@ The circuit as first landed was read block by block against its CI records, and 
      - Nothing trimmed the array under mismatch before the layout.
      - medium
      - The search replayed in Python (model/search.py) on block runs.
-     - ``make calsweep``, tests/test_search.py.
+     - ``make calsweep``, tests/model/test_search.py.
    * - N5
      - A fault in the drawn array's SPICE cannot move a model figure once the benches simulate its extraction.
      - medium
      - Circuit faults go into blocks that stay schematic.
-     - The planted faults in signoff/dalsine.toml and signoff/dalsine_array.toml; tests/faults/replica_branch_width.patch narrows replica branch 0's source by 3%, which the model's step_error row catches (3.72% at cell 0, slow_cold).
+     - The planted faults in signoff/dalsine.toml and signoff/dalsine_array.toml; tests/faults/replica_branch_width.patch narrows replica branch 0's source by 3%, which the model's step_error row catches (3.72% at cell 0, slow_cold); that fault was later retired for one on the model's one-run row (P3).
 
 Review of the changed architecture
 ----------------------------------
@@ -216,7 +216,7 @@ cost.
      - The locked residual depended on which steps were played: any 24 consecutive steps of the top records gave 0.58 to 0.84 mV·ns at tt against 0.72 over all 256.
      - medium
      - The crossing bench plays 64 consecutive steps, which lie within 10% of the whole period on the top records.
-     - Crossing bench (benches/crossing.py, tests/test_crossing.py).
+     - Crossing bench (benches/crossing.py, tests/benches/test_crossing.py).
    * - P5
      - A delay for each direction hides their skew, which alone leaves a second harmonic: 50 ps gives 57.4 dB.
      - medium
@@ -260,7 +260,7 @@ cost.
    * - P3
      - The model's share was smaller than its path deck alone, and the richer form needs more.
      - high
-     - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; bypass, the trapezoidal rule and held cells cut a run from 27 to about 12.5 s. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical; the replica-width fault and its 20 reruns were retired.
+     - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; held cells, the trapezoidal rule and fewer steps cut a run from 27 s to about 12.7 s of ngspice. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical; the replica-width fault and its 20 reruns were retired.
      - The fault in CI (row sfdr_model_typical); model CPU in the README. The share of 1/60 is missed.
 
 Review of the changed MID path
