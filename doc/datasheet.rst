@@ -233,7 +233,7 @@ Switching noise, clock jitter and folded noise are not in the estimate.
 Curves
 ------
 
-The tone at typical and at the worst corner, from the top bench's records in CI (extracted array):
+The tone at typical and at the worst corner, from the top bench's records in CI (extracted array, commit cab03e9):
 
 .. image:: top_tt.png
 
@@ -245,7 +245,7 @@ on commit 488bead, whose MID path is the final one with a different VBC bias):
 
 .. image:: steps_slow_cold.png
 
-The full-scale step at slow_cold (step bench in CI, extracted array):
+The full-scale step at slow_cold (step bench in CI, extracted array, commit cab03e9):
 
 .. image:: step_slow_cold.png
 

@@ -11,8 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 from benches.records import read_table  # noqa: E402
 
 # the step bench's full-scale codes reach the switches at these clock edges (benches/step.sp)
-UP = 407.05e-9
-DOWN = 447.05e-9
+UP = 347.05e-9
+DOWN = 355.05e-9
 SPAN = (-1e-9, 6e-9)
 
 
