@@ -180,7 +180,9 @@ and 52 minutes of CPU, its top runs 501 to 519 s each. Scaled to the slowest mac
 kind, by 52 over the 8.1 CPU minutes that commit b022c8f's top run took here alone, the two-core run
 comes to 217 minutes; by 52 over its 10.9 minutes beside the new run on the two cores CI used, to
 162 minutes. Either is over the plan's 100 minutes and CI's 120, so CI's cost on two cores stays on
-the pending list with the shares that it misses. A first two-core run, of commit 9304880, failed
+the pending list with the shares that it misses. The three top runs alone hold 2,069 s of CPU, 17.2
+minutes of the two cores, which scale to 110 or 82 minutes, so the limit cannot be met while the top
+run stays at its present share. A first two-core run, of commit 9304880, failed
 after 31.6 minutes at one model sample (design note "Model over its time ledger").
 
 Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
