@@ -230,3 +230,15 @@ def node_capacitance(frequency, voltage, at, span=10.0):
         raise RecordError(f"fewer than 3 points from {low:.6g} to {high:.6g} Hz")
     spread = float(np.max(np.abs(capacitance[inside] / value - 1)))
     return value, spread
+
+
+def held_node_capacitance(table, vdd, at, flatness):
+    # ac record of a node under a unit current, its dc level in the column vmid
+    level = table["vmid"]
+    if not (level.min() == level.max() and 0 < level[0] < vdd):
+        raise RecordError(f"mid level column is not one value between 0 and {vdd} V")
+    voltage = table["vreal"] + 1j * table["vimag"]
+    capacitance, spread = node_capacitance(table["frequency"], voltage, at)
+    if spread > flatness:
+        raise MeasureError(f"capacitance moves {spread:.1%} within a decade around {at / 1e6:g} MHz")
+    return capacitance, spread, float(level[0])

@@ -18,16 +18,10 @@ FLATNESS = 0.05
 
 def cell_figures(path, vdd):
     table = read_table(path, COLUMNS)
-    level = table["vmid"]
-    if not (level.min() == level.max() and 0 < level[0] < vdd):
-        raise RecordError(f"{path}: mid level column is not one value between 0 and {vdd} V")
-
-    voltage = table["vreal"] + 1j * table["vimag"]
-    capacitance, spread = measure.node_capacitance(table["frequency"], voltage, FREQUENCY)
-    if spread > FLATNESS:
-        raise MeasureError(
-            f"{path}: capacitance moves {spread:.1%} within a decade around {FREQUENCY / 1e6:g} MHz")
-    return capacitance, spread, float(level[0])
+    try:
+        return measure.held_node_capacitance(table, vdd, FREQUENCY, FLATNESS)
+    except (RecordError, MeasureError) as error:
+        raise type(error)(f"{path}: {error}") from None
 
 
 def figures(folder, vdd):

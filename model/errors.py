@@ -264,14 +264,8 @@ def fit_crossings(steps, areas, words):
 
 def mid_capacitance(table, vdd_level):
     """Mid's effective capacitance from its admittance, and mid's level in the held state."""
-    level = table["vmid"]
-    if not (level.min() == level.max() and 0 < level[0] < vdd_level):
-        raise RecordError(f"mid's level in the ac record is not one value between 0 and {vdd_level} V")
-    voltage = table["vreal"] + 1j * table["vimag"]
-    capacitance, spread = measure.node_capacitance(table["frequency"], voltage, MIDAC_FREQUENCY)
-    if spread > MIDAC_FLATNESS:
-        raise MeasureError(f"mid's capacitance moves {spread:.1%} within a decade around 20 MHz")
-    return capacitance, float(level[0])
+    capacitance, _, level = measure.held_node_capacitance(table, vdd_level, MIDAC_FREQUENCY, MIDAC_FLATNESS)
+    return capacitance, level
 
 
 # the tone

@@ -1,7 +1,4 @@
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +7,7 @@ import pytest
 from benches import crossing
 from benches.records import MeasureError, RecordError
 from model import tone, transfer
+from post_script import run_post as run_script
 
 ROOT = Path(__file__).resolve().parents[2]
 INCLUDE = ROOT / "benches" / "crossing_codes.inc"
@@ -187,13 +185,7 @@ def test_deck_runs_to_the_stop_time(deck):
 # post script
 
 def run_post(folder, vdd="1.8"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "benches/crossing_post.py"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+    return run_script("crossing_post.py", folder, vdd=vdd)
 
 
 def write_record(path, time, clk, output, drop=None):

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +5,7 @@ import pytest
 
 from benches import crossing
 from benches.records import MeasureError, RecordError
+from post_script import run_post as run_script
 
 ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
@@ -172,13 +170,7 @@ def test_nan_fails():
 # post script
 
 def run_post(folder, vdd="1.8"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "benches/crossing_units_post.py"], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=120)
+    return run_script("crossing_units_post.py", folder, vdd=vdd, timeout=120)
 
 
 def write_record(path, time, clk, currents, drop=None):

@@ -1,7 +1,4 @@
 import math
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +7,7 @@ import pytest
 from benches import measure
 from benches.records import MeasureError, RecordError
 from model import tone, transfer
+from post_script import run_post
 
 ROOT = Path(__file__).resolve().parents[2]
 VDD = 1.8
@@ -338,16 +336,6 @@ def test_ready_before_any_clock_fails():
 
 
 # post scripts
-
-def run_post(script, folder, *arguments, vdd="1.8"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, f"benches/{script}", *arguments], cwd=ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
-
 
 def figures(stdout):
     result = {}

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +5,7 @@ import pytest
 
 from benches import measure
 from benches.records import MeasureError, RecordError
+from post_script import run_post as run_script
 
 ROOT = Path(__file__).resolve().parents[2]
 FREQUENCY = 2e6 * 10 ** (np.arange(21) / 10)
@@ -92,13 +90,7 @@ def write_cells(folder, capacitances, levels=(0.9, 0.75, 0.9)):
 
 
 def run_post(folder, vdd="1.62"):
-    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "benches/midcap_post.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return run_script("midcap_post.py", folder, vdd=vdd)
 
 
 def figures(stdout):
