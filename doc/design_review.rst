@@ -230,7 +230,7 @@ cost.
    * - S9
      - The model's terms had no test that could fail: compliance was tested only at 0, the MID ratio only at 1, MID's level never, and the unit-area and MID-charge terms only at zero.
      - medium
-     - Known-answer tests for each term in both directions. Compliance now comes from a DC sweep of each output by −0.1 V with the cells held, 0.015 to 0.019%/V at the three corners, where the fit to the words' levels gave −0.17 to +0.50%/V of noise.
+     - Known-answer tests for each term in both directions. Compliance now comes from a DC sweep of each output by −0.1 V with the cells held, 0.015 to 0.019%/V at the three corners, where the fit to the words' levels gave −0.17 to +0.50%/V of noise (model without mismatch, ``signoff sim`` at each corner, commit 26fc27b, extracted array).
      - tests/model/test_errors.py. 33 mutations (signs, factors of 2, swapped directions, a term left out) applied one at a time to a copy of the model each failed the suite.
    * - S10
      - The worst-of-edges test could not fail on a sum, since one edge had zero shift in both records.
@@ -245,7 +245,7 @@ cost.
    * - S12
      - The model's path deck carried eight of MID's sixteen switches, fitted MID's capacitance to its steps and had no cell-move terms; the model read 4.7 dB above the transistors at tt.
      - high
-     - The path deck holds all sixteen cells (cells 8 to 15 as held cells with their switches), takes MID's capacitance from AC (245 to 247 fF) and fits a delay, a unit area and a boundary area for each direction with MID's measured charge. The cell-move kinds are not in the form: on the top records they took the held-out residual down by 0.005 to 0.015 mV·ns, and fitted to the path deck's steps they traded against the delays (Error model, Parameters).
+     - The path deck holds all sixteen cells (cells 8 to 15 as held cells with their switches), takes MID's capacitance from AC (241 to 246 fF over CI's 60 mismatch runs of commit cab03e9, extracted array) and fits a delay, a unit area and a boundary area for each direction with MID's measured charge. The cell-move kinds are not in the form: on the top records they took the held-out residual down by 0.005 to 0.015 mV·ns, and fitted to the path deck's steps they traded against the delays (Error model, Parameters).
      - ``make top_split`` on the top records, and the model without mismatch against the top bench at three corners (Verification records, The model against the transistors).
    * - S13
      - CI did not fit a slower machine: 52 CPU minutes a top run and 121 s a model run on the project's slowest machine, over 200 minutes on two cores.
@@ -260,7 +260,7 @@ cost.
    * - P3
      - The model's share was smaller than its path deck alone, and the richer form needs more.
      - high
-     - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; held cells, the trapezoidal rule and fewer steps cut a run from 27 s to about 12.7 s of ngspice. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical; the replica-width fault and its 20 reruns were retired.
+     - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; held cells, the trapezoidal rule and fewer steps cut a run from 27 s to about 12.7 s of ngspice. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical (model at tt on a patched copy of commit 26fc27b, extracted array); the replica-width fault and its 20 reruns were retired.
      - The fault in CI (row sfdr_model_typical); model CPU in the README. The share of 1/60 is missed.
 
 Review of the changed MID path

@@ -442,8 +442,9 @@ met3, away from the met3 pins. With the platform's margin the router was left wi
 errors between VDD and those pins.
 
 Most of the flow's time went into pin access and the router's repair passes. One access point a pin
-and a site of padding beside each cell cut the flow bench from 153 to about 60 CPU seconds here, with
-no routing violation and the same slacks within 0.03 ns. A second thread shortens routing but adds
+and a site of padding beside each cell cut the flow bench from 153 to 72 CPU seconds, each alone on
+one core (``signoff sim signoff/dalsine.toml flow``, commits 7bd4b8e and 98af337), with no routing
+violation and the same slacks within 0.03 ns. A second thread shortens routing but adds
 to its CPU time, so the flow runs with one.
 
 The SDC (``flow/dalsine_logic.sdc``) is read by every step, so the derate is seen by the flow's own
@@ -533,10 +534,9 @@ not parse, and a slack of OpenSTA's 1e30 (no path timed) is a failure.
    * - ``cells``, ``cell_area_um2``, ``die_area_um2``
      - standard cells (tap cells included, fill cells not), their area, the die area
 
-The figures below come from one run of ``signoff sim signoff/dalsine.toml flow --corner tt`` on
-this project's machine. ``make flow`` gave the same figures, in the work tree and on a clean clone
-with an empty HOME. Four runs took 3.8 to 4.2 minutes of wall time and 5.5 to 6.1 minutes of
-CPU with two threads, against the bench's limit of 15 minutes.
+The figures below come from the flow bench in CI's run held to two cores on a clean clone of
+commit cab03e9. The bench took 90 s of CPU with one thread beside other benches (README, Simulation
+cost), against its limit of 15 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -545,22 +545,22 @@ CPU with two threads, against the bench's limit of 15 minutes.
      - slow
      - fast
    * - worst setup slack
-     - 0.142 ns
-     - 1.286 ns
+     - 0.130 ns
+     - 1.272 ns
    * - worst hold slack
-     - 0.342 ns
-     - 0.106 ns
+     - 0.367 ns
+     - 0.109 ns
    * - setup and hold violations, maximum slew and capacitance violations
      - 0
      - 0
    * - total power, default activity
-     - 1.99 mW
+     - 1.98 mW
      - 2.91 mW
 
 The routing has no DRC error and no antenna violation, so ``violations`` is 0, ``setup_slack_ns``
-is 0.142 ns and ``hold_slack_ns`` is 0.106 ns. The worst setup path runs from the decode's
-registers to M. The design holds 1,146 standard cells, among them 168 flip-flops, 229 tap cells and
-205 buffers for the ports and for timing repair, with 10,010 µm² of cell area in a die of
-144.8 × 144.8 µm (20,967 µm²), 55% of the core. Synthesis alone gave 7,486 µm². At typical the
-logic draws 2.51 mW with the default activity, which is not the tone's, so the figure is an
+is 0.130 ns and ``hold_slack_ns`` is 0.109 ns. The design holds 1,137 standard cells with
+9,965 µm² of cell area in a die of 144.8 × 144.8 µm (20,967 µm²). Before the flow's settings changed
+(one run of commit 7bd4b8e) it held 1,146 cells, among them 168 flip-flops, 229 tap cells and 205
+buffers, with 10,010 µm², and the worst setup path ran from the decode's registers to M. Synthesis
+alone gave 7,486 µm². At typical the logic draws 2.51 mW with the default activity, which is not the tone's, so the figure is an
 estimate.

@@ -36,8 +36,8 @@ that carries all sixteen MID switches. The first such deck, every steering cell 
 to 15 held on OUTB, took 23 to 27 s a run (cal deck 1.4 s, comparator about 4 s, path deck about
 20 s with 2 s of netlist expansion, 2.4 s of operating point and AC and a transient of 1,960 points
 at 4.9 Newton iterations a point). Measured alone on one core at tt (``signoff sim
-signoff/dalsine.toml model --corner tt --samples 0 -j 1``), each change below was judged by the
-model's figures.
+signoff/dalsine.toml model --corner tt --samples 0 -j 1``, extracted array, on the work tree that
+became commit 9e0d622), each change below was judged by the model's figures.
 
 .. list-table::
    :header-rows: 1
