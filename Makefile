@@ -9,7 +9,7 @@ GENERATED := benches/tone_words.inc benches/substep_codes.inc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all build stimulus test check signoff play top step substep cmp cmp_core logic dr1 dr2 dr3 fs255 fs_sweep noise calsweep crossed flow layout_gds layout layout_plot clean
+.PHONY: all build stimulus test check signoff play top step substep cmp cmp_search cmp_core logic dr1 dr2 dr3 fs255 fs_sweep noise calsweep crossed flow layout_gds layout layout_plot clean
 
 all: build
 
@@ -52,10 +52,10 @@ check: test signoff
 play top: build
 	signoff sim $(CONFIG) top --corner $(CORNER)
 
-step substep cmp: build
+step substep cmp cmp_search: build
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# comparator on the core's cal load, cells and branches 0, 1 and 7
+# comparator on the whole core's cal load after a 0 and after a 1, cells and branches 0, 1 and 7
 cmp_core:
 	for branch in 0 1 7; do \
 		signoff sim $(CONFIG) cmp_core --corner $(CORNER) --at branch=$$branch || exit 1; \

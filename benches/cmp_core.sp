@@ -1,4 +1,4 @@
-cmp_core testbench: comparator trip point on the core's cal load, cell k at code 8 against replica branch k
+cmp_core testbench: comparator trip points after a 0 and after a 1 on the core's cal load, cell k at code 8 against replica branch k
 .include $ROOT/spice/dalsine_bias.spice
 .include $ROOT/spice/dalsine_clock.spice
 .include $ROOT/spice/dalsine_array.spice
@@ -6,7 +6,6 @@ cmp_core testbench: comparator trip point on the core's cal load, cell k at code
 .include $ROOT/spice/dalsine_replica.spice
 .include $ROOT/spice/dalsine_comparator.spice
 .include $ROOT/spice/dalsine_core.spice
-.include $ROOT/benches/launch_flop.inc
 
 .param vdd=1.8
 .param branch=0
@@ -16,20 +15,8 @@ vdd VDD 0 {vdd}
 iref VDD IREF 100u
 xbias VDD 0 IREF VDD 0 VDD 0 0 0 0 0 VBN VBC VPRE dalsine_bias
 
-* calibration clock through 50 ohm, 100 ps edges; it starts in the high phase of a cell's cycle 0
-vclk CLKS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
-rclk CLKS CLK_CAL 50
+* receiver of the calibration clock, whose source is in the search's timing below
 xclock VDD 0 0 CLK_CAL CKD CKC CKR CKRB dalsine_clock
-
-* pre and stb from a flip-flop on a copy of ckc: pre = 1 in cycle 0, 0 in cycle 1, 1 in cycle 2
-vclkl CLKLS 0 PULSE({vdd} 0 2n 100p 100p 9.9n 20n)
-rclkl CLKLS CLK_CAL_LAUNCH 50
-xclockl VDD 0 0 CLK_CAL_LAUNCH CKDL CKL CKRL CKRBL dalsine_clock
-xlaunch VDD 0 CKL PREF STBF launch_flop
-rpre PREF PRE 2k
-rstb STBF STB 2k
-cpre PRE 0 5f
-cstb STB 0 5f
 
 * every cell at code 8
 vt0 T0 0 0
@@ -78,8 +65,7 @@ vrepsel5 REPSEL5 0 {branch==5 ? vdd : 0}
 vrepsel6 REPSEL6 0 {branch==6 ? vdd : 0}
 vrepsel7 REPSEL7 0 {branch==7 ? vdd : 0}
 
-* the bench current adds to the selected cell at its x node
-ibench IB 0 0
+* the search's bench current adds to the selected cell at its x node
 vbench 0 IB 0
 fbench0 X0 0 vbench {branch==0 ? 1 : 0}
 fbench1 X1 0 vbench {branch==1 ? 1 : 0}
@@ -101,15 +87,15 @@ cwire CAL 0 40f
 ehold HOLD 0 VPRE 0 1
 rhold CAL HOLD 1e12
 
-* start every latch from a known state
-.ic v(xlaunch.sa)=0 v(xlaunch.sb)={vdd} v(xlaunch.sc)=0 v(xlaunch.ma)={vdd} v(xlaunch.mb)=0 v(xlaunch.mc)={vdd}
+* the comparator starts from a known state, holding the pre = 1 of the phase before time zero
 .ic v(xcmp.sq)=0 v(xcmp.sqb)={vdd} v(xcmp.stbq)=0 v(xcmp.xsts.a)=0 v(xcmp.xsts.qb)={vdd} v(xcmp.stbm)=0 v(xcmp.xstm.a)=0 v(xcmp.xstm.qb)={vdd} v(xcmp.preq)={vdd} v(xcmp.xpre.a)={vdd} v(xcmp.xpre.qb)=0
 
 .control
 set num_threads=1
-option reltol=1e-4
+option klu
 
 * replica and cell currents with cal held at vpre
+option reltol=1e-5 abstol=1e-13
 alter rhold = 1
 op
 set result = "$&i(vrep)"
@@ -128,50 +114,26 @@ if cell <= 0
   quit 1
 end
 
-* trip point by bisection over 8 ua in ten comparisons; cmp = 1 means the cell is larger
-* the search is centred on the bench current that balances the two at vpre
+* the search's transient at a looser newton tolerance, which moved single trip points by one step at most
 alter rhold = 1e12
-let low = balance - 4e-6
-let high = balance + 4e-6
-let step = 0
-while step < 10
-  let middle = (low + high) / 2
-  alter ibench dc = $&middle
-  tran 1n 52n
-  let decision_v = -1
-  meas tran decision_v find v(cmp) at=51.5n
-  let decision_v = decision_v / v(vdd)[0]
-  set result = "$&decision_v"
-  destroy
-  setplot const
-  let decision = $result
-  if decision < -0.5
-    echo "error: decision not measured"
-    quit 1
-  end
-  if decision > 0.5
-    let high = middle
-  else
-    let low = middle
-  end
-  let step = step + 1
-end
+option reltol=1e-3
+let search_window = 1.6e-6
+let search_steps = 8
+.endc
 
-* a trip point at either end of the range is not a measurement
-let trip = (low + high) / 2
-let margin = 3.9e-6
-if abs(trip - balance) > margin
-  echo "error: trip point outside the search range"
-  quit 1
-end
+.include $ROOT/benches/cmp_search.inc
 
-let error_na = (trip - balance) * 1e9
-let offset = abs(trip - balance) * 1e9
+.control
+let zero_na = trip_zero * 1e9
+let one_na = trip_one * 1e9
+let trip_na = trip_worst * 1e9
 let replica_ua = replica * 1e6
 let cell_ua = cell * 1e6
 echo "replica_ua = $&replica_ua"
 echo "cell_ua = $&cell_ua"
-echo "trip_error_na = $&error_na"
-echo "offset_na = $&offset"
+echo "comparisons = $&comparisons"
+echo "trip_after_zero_na = $&zero_na"
+echo "trip_after_one_na = $&one_na"
+echo "trip_na = $&trip_na"
 .endc
 .end
