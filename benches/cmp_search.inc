@@ -42,7 +42,7 @@ alter ga gain = $&value
 let read = 31.5e-9
 let last_slot = 3 * search_steps + 2
 let stop_time = 40e-9 * (last_slot + 1)
-save v(cmp) v(vdd)
+save v(cmp) v(vdd) v(ckc)
 stop when time > $&read
 tran 1n $&stop_time 0 2n
 let searching = 1

@@ -92,5 +92,10 @@ echo "comparisons = $&comparisons"
 echo "trip_after_zero_na = $&zero_na"
 echo "trip_after_one_na = $&one_na"
 echo "trip_na = $&trip_na"
+
+* the record for the decision's settling
+set wr_singlescale
+set wr_vecnames
+wrdata cmp_search.txt ckc cmp
 .endc
 .end

@@ -242,3 +242,22 @@ def held_node_capacitance(table, vdd, at, flatness):
     if spread > flatness:
         raise MeasureError(f"capacitance moves {spread:.1%} within a decade around {at / 1e6:g} MHz")
     return capacitance, spread, float(level[0])
+
+
+def decision_settle_ns(time, clock, decision, level, strobes, window):
+    # latest crossing of the decision from each strobing edge until the read, window after the
+    # nominal strobe; the worst of those that moved it
+    time, decision = _trace(time, decision, "decision")
+    worst = None
+    for nominal in strobes:
+        edge = nearest_falling_edge(time, clock, level, nominal, 1e-9)
+        _covers(time, edge, nominal + window)
+        moves = crossings(time, decision, level, rising=True)
+        moves = np.concatenate([moves, crossings(time, decision, level, rising=False)])
+        moves = moves[(moves > edge) & (moves < nominal + window)]
+        if moves.size:
+            delay = (moves.max() - edge) * 1e9
+            worst = delay if worst is None else max(worst, delay)
+    if worst is None:
+        raise MeasureError("the decision never moved after a strobing edge")
+    return float(worst)
