@@ -114,7 +114,7 @@ calsweep:
 
 # each block's shortest bench at the crossed corners of tools/crossed.toml, one run after another
 CROSSED_CORNERS := ss_high_cold ff_low_hot ss_low_hot ff_high_cold ss_passives_low ff_passives_high
-CROSSED_BENCHES ?= track cmp step crossing
+CROSSED_BENCHES ?= track cmp cmp_search step crossing
 
 crossed: build layout
 	status=0; \

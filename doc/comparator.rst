@@ -150,7 +150,10 @@ the precharge opens and the difference current integrates on CAL. STB passes a s
 while CKC is high, so it is still held through the following low phase. The sense latch evaluates
 from the falling edge in which the held STB is 1 until the next rising edge, and a set-reset latch
 keeps the decision on CMP. An enable that arrives late after a rising edge therefore cannot open a
-precharge in the middle of an integration.
+precharge in the middle of an integration. The set-reset latch is driven through two equal
+inverters on each of the sense latch's outputs, which rest in the same state through every reset
+phase, so the sense latch sees the same load whichever decision is held and the trip point does not
+depend on the decision before it.
 
 .. list-table:: Ports of dalsine_comparator
    :header-rows: 1
@@ -188,8 +191,10 @@ the pair), cross-coupled pairs of W = 2 µm, L = 0.5 µm and a tail of W = 4 µm
 VPRE, 0.74 to 1.2 V, which suits nfet inputs at every corner. The precharge switches are a
 transmission gate of W = 8 µm (nfet) and 4 µm (pfet) on CAL and an equal one on the dummy, because
 at VPRE neither device alone conducts well at every corner. They hold CAL within 5 mV of VPRE with
-2 µA on the bus. CMP settles 0.9 ns after the strobing edge at tt, 0.6 ns at fast_hot and 4.7 ns at
-slow_cold, where the input pair has little overdrive, so it is valid 5 ns before the logic reads it.
+2 µA on the bus. The logic reads CMP at the rising edge 10 ns after the strobing edge. The slowest
+decision of a search, whose input lies within one 12.5 nA step of the trip point, crossed VDD/2 at
+most 2.1 ns after the strobing edge at tt, 7.4 ns at slow_cold and 1.2 ns at fast_hot in 20 mismatch
+samples (cmp_search testbench, cmp_settle_ns), so it settles at least 2.6 ns before it is read.
 
 When the tail turns on, the input pair draws 15 to 30 fC from CAL and from the dummy as its
 channels form. The dummy is therefore loaded like CAL: an nfet with the drain area and overlap of
@@ -306,54 +311,103 @@ output makes up most of the load, 48 fF for branch 0 and 248 fF for branch 7.
 The offset is the bench current at which the decision changes, less the replica current of the
 same sample. Its systematic part comes from the kick left over by the dummy match and from the
 precharge injection, and its random part from the input pair, the latch and the precharge
-switches. The random part at tt is 17 nA (2.2 mV on CAL), so the latch and precharge offset is
-6.5 mV at 3 sigma (budget 10 mV). At fast_hot it is 33 nA, or 12 mV at 3 sigma, which is over that
-budget although the trip point stays within the specification's limit.
+switches. In the cmp testbench, where 1 nA integrates to 0.11 mV on CAL in 20 ns at tt and 0.10 mV
+at fast_hot, the random part is 21 nA at tt (2.3 mV), so the latch and precharge offset is 6.9 mV
+at 3 sigma (budget 10 mV). At fast_hot it is 40 nA, or 12 mV at 3 sigma, which is over that budget
+although the trip point stays within the specification's limit.
 
 Verification
 ------------
 
 The cmp testbench (benches/cmp.sp) holds the bias and clock blocks, the replica with branch 0
-selected, the comparator, fifteen off cell switches to nodes at VPRE, the selected cell's switch in
-series with a bench current, and 40 fF of wire on CAL. PRE and STB come from a transistor
-flip-flop clocked by a copy of CKC from a second clock block. The run first takes the replica
-current with CAL held at VPRE, then searches the trip point with eight comparisons over ±0.8 µA
-(6.25 nA resolution), each a 52 ns transient from cycle 0 of a cell to the rising edge at which the
-logic reads CMP. It prints offset_na and precharge_gate_v, the highest precharge gate voltage from
-0.5 ns after the falling edge that starts an integration up to the strobe.
+selected, the comparator, fifteen off cell switches of 4 µm to nodes at VPRE, the selected cell's
+4 µm switch in series with a bench current, and 40 fF of wire on CAL. PRE and STB come from a
+transistor flip-flop clocked by a copy of CKC from a second clock block. The run first takes the
+replica current with CAL held at VPRE, then searches the trip point with eight comparisons over
+±0.8 µA (6.25 nA resolution), each a 32 ns transient from the precharge to the read, started with
+the decision latch at 0. It prints offset_na, held by the specification's comparator row, and
+precharge_gate_v, the highest precharge gate voltage from 0.5 ns after the falling edge that starts
+an integration up to the strobe. The error model and the calibration sweep take the comparator's
+trip point from this testbench.
 
-.. list-table:: offset_na, schematic, signoff sim with 20 mismatch samples
+.. list-table:: offset_na, cmp testbench, schematic, signoff sim with 20 mismatch samples
    :header-rows: 1
 
    * - Corner
      - 20 samples (nA)
      - Sigma (nA)
    * - tt, 1.8 V, 27 C
-     - 3 to 72
+     - 28 to 109
      - 21
    * - slow_cold, 1.62 V, 0 C
-     - 34 to 84
-     - 14
+     - 47 to 91
+     - 13
    * - fast_hot, 1.98 V, 85 C
-     - 9 to 116
-     - 39
+     - 3 to 153
+     - 40
 
-The sigma is that of the signed trip error. The trip point lies below the replica current in most
-samples at tt and in every sample at slow_cold, and above it in most samples at fast_hot. A sample
-takes about 11 s of CPU under signoff sim at each corner, and 16 s in a standalone run, which also
-reads the model library.
+The sigma is that of the signed trip error. The trip point lies below the replica current in every
+sample, by 70 to 77 nA on average at the three corners, since this testbench's CAL load differs from
+the core's (Open problems).
+
+Search order. The cmp_search testbench (benches/cmp_search.sp) puts cell 0 and branch 0 on the CAL
+load that dalsine_core gives them: cell 0's steering cell with its CAL switch on, the CAL switches
+of the other fifteen cells at their widths in dalsine_steering, the whole replica with branch 0
+selected, the comparator and the 40 fF wire estimate. A bench current stands for cell 0, so the
+drawn array's cascode drain on X0, about 10 fF behind the CAL switch, is not in it. The run takes
+the balance (the bench current at which cell and replica are equal with CAL held at VPRE), then
+runs one transient in the search's own pattern: CLK_CAL through 50 Ω with 100 ps edges, PRE and STB
+changing 0.4 ns after each rising edge, one comparison every two cycles, and the bench current
+stepping 0.4 ns after the rising edge at which the logic reads the comparison before, as a trim
+code does. Two bisections of six steps over ±0.4 µA (12.5 nA resolution) share the transient, each
+comparison serving the bisection that matches the decision before it, and a comparison at ±0.8 µA
+from balance puts the comparator on a side whose bisection is not done. The run fails if a trip
+point ends at either end of the window or such a comparison decides wrong. It prints
+trip_after_zero_na and trip_after_one_na (signed), trip_na (the larger magnitude, held by the row
+comparator_search), replica_ua, comparisons, and cmp_settle_ns, the latest crossing of VDD/2 by CMP
+after a strobing edge, over the comparisons that moved it. The search's transient runs at a Newton
+tolerance of 1e-3; against 1e-4, single trip points moved by one step at most over 20 samples at
+fast_hot, and the balance is solved at 1e-5. The search routine (benches/cmp_search.inc) is tested
+on a behavioural comparator with known trip points (tests/benches/test_cmp_search.py).
+
+.. list-table:: cmp_search, schematic, signoff sim with 20 mismatch samples (nA)
+   :header-rows: 1
+
+   * - Corner
+     - After a 0
+     - After a 1
+     - trip_na, worst
+     - cmp_settle_ns
+   * - tt, 1.8 V, 27 C
+     - −56 to 19
+     - −69 to 19
+     - 69
+     - 1.36 to 2.08
+   * - slow_cold, 1.62 V, 0 C
+     - −69 to 6
+     - −69 to 6
+     - 69
+     - 2.82 to 7.37
+   * - fast_hot, 1.98 V, 85 C
+     - −81 to 56
+     - −81 to 56
+     - 81
+     - 0.96 to 1.23
+
+The two trip points of a sample agree within one step in every sample. Their sigma is 23, 21 and
+36 nA at tt, slow_cold and fast_hot, and their mean −11, −28 and −1 nA. A run takes 19 to 24 s of
+CPU alone on one core.
 
 Core load (design review V1). The cmp_core testbench (benches/cmp_core.sp) puts the comparator on
-the CAL load of dalsine_core: the drawn array with every cell at code 8, all sixteen steering cells
-with cell k's CAL switch on and every other cell on OUTB, the whole replica with branch k selected,
-and 40 fF of wire. The bench parameter branch selects k (``--at branch=7``). The bench current is
-added at cell k's X node, so the cell's cascode drain and its switches stay on CAL as in the core.
-The run takes the replica and cell currents with CAL held at VPRE, then searches the trip point
-with ten comparisons over ±4 µA (7.8 nA resolution) and fails if it ends within 0.1 µA of either
-end. It prints replica_ua, cell_ua, trip_error_na (the cell current at the trip point less the
-replica current, signed) and offset_na (its magnitude). A run takes about 3 minutes of CPU.
+the whole CAL load of dalsine_core: the drawn array with every cell at code 8, all sixteen steering
+cells with cell k's CAL switch on and every other cell on OUTB, the whole replica with branch k
+selected, and 40 fF of wire. The bench parameter branch selects k (``--at branch=7``). The bench
+current is added at cell k's X node, so the cell's cascode drain and its switches stay on CAL as in
+the core. The run takes the replica and cell currents with CAL held at VPRE and then runs the
+search of cmp_search with eight steps over ±1.6 µA (12.5 nA resolution). It prints replica_ua,
+cell_ua, trip_after_zero_na, trip_after_one_na and trip_na. A run takes about 2 minutes of CPU.
 
-.. list-table:: trip_error_na, cmp_core, extracted array, no mismatch
+.. list-table:: Trip points after a 0 and after a 1 (nA), cmp_core, extracted array, no mismatch
    :header-rows: 1
 
    * - Cell and branch
@@ -361,30 +415,31 @@ replica current, signed) and offset_na (its magnitude). A run takes about 3 minu
      - slow_cold
      - fast_hot
    * - 0
-     - 35
-     - 4
-     - 145
+     - −6, −19
+     - −31, −31
+     - −6, −6
    * - 1
-     - −82
-     - −82
-     - 74
+     - −131, −131
+     - −119, −131
+     - −144, −144
    * - 4
-     - −90
-     - −160
-     - 199
+     - −169, −194
+     - −169, −194
+     - −169, −194
    * - 7
-     - −98
-     - −184
-     - 301
+     - −219, −231
+     - −219, −231
+     - −169, −181
 
-Without the REPSEL capacitors cell 7 was 1301, 590 and 2309 nA off at the three corners
-(Comparator trip error on the CAL load of the selected cell).
+For cell 0, cmp_search gives −19, −31 and −6 nA after either decision at the three corners, within
+one step of cmp_core. For the larger cells 0.5% of the step is 0.57 to 1.95 µA.
 
 Late enables (design review DR3). With launch_delay = 1 ns, PRE rises 1.2 ns after the rising
 edge of CKC, inside the high phase that follows the integration's first falling edge. The captured
 PRE stays 0, and the precharge gate stays below 1 mV from 0.5 ns after that falling edge to the
-strobe at tt, slow_cold and fast_hot. With 20 mismatch samples at each corner the ranges of offset_na are
-the same as with launch_delay = 0, and single samples differ by one search step (6.25 nA) at most.
+strobe at tt and fast_hot and below 1.1 mV at slow_cold. With 20 mismatch samples at each corner
+(``make dr3``) the worst offset_na is 109, 97 and 153 nA at tt, slow_cold and fast_hot, and single
+samples differ from their runs with launch_delay = 0 by one search step (6.25 nA) at most.
 
 Branch changes (design review DR2). benches/replica_repsel.sp holds the bias block and the replica
 with CAL tied to VPRE by a bench source and steps REPSEL in the order of the search: 16 wait cycles
@@ -401,21 +456,30 @@ of the eight has a sigma of 0.11 to 0.33% of its value, 0.3% or less except bran
 Open problems
 -------------
 
-The REPSEL capacitors were trimmed on cells 1 and 7, and branches 2 to 6 were set between them.
-Of those, only cell 4 was run on the core's load, and the spread over mismatch on that load is not
-measured. The largest measured error is 301 nA, cell 7 at fast_hot,
-where CAL grows more than the MIM capacitors do. A saturated cascode in the replica's steering
-switch would take most of the branch-dependent load off CAL and is not made.
+The REPSEL capacitors were trimmed on cells 1 and 7 with the comparator before its inverters, and
+branches 2 to 6 were set between them. Of those, only cell 4 was run on the core's load, and the
+spread over mismatch on that load is not measured for cells other than 0. The largest measured
+error is 231 nA, cell 7 after a 1 at tt and slow_cold, 0.06% of its step. A saturated cascode in
+the replica's steering switch would take most of the branch-dependent load off CAL and is not made.
 
-The dummy is matched to the CAL load of the cmp testbench, 16 cell CAL switches of 4 µm. In
-dalsine_core the cell CAL switches are sized at 50 µA/µm, 1.0 to 7.8 µm wide and 81 µm in all, so
-the core's CAL bus carries about 8 fF more than the dummy.
+The dummy's fixed capacitor was trimmed on the cmp testbench's CAL load, 16 cell CAL switches of
+4 µm, while the comparator still leaned towards the decision that it held. In dalsine_core the cell
+CAL switches are 1.0 to 7.8 µm wide and 81 µm in all, and cell 0's steering cell hangs on X0, so the
+systematic trip error is −1 to −28 nA on the core's load (cmp_search) and −70 to −77 nA on the
+testbench's (cmp). At the crossed corner of ff, 1.98 V, 85 C with res and cap high, where the MIM
+capacitors grow and the junctions do not, the trip point lies 119 nA below balance on the core's
+load and 191 nA on the testbench's, without mismatch (Verification records, Crossed corners).
 
-The random offset at fast_hot, 29 nA sigma (about 11 mV on CAL at 3 sigma), is over the 10 mV
-budget, although the worst of 20 samples (116 nA) stays within the 150 nA design target and the
-192 nA row.
+The random offset at fast_hot, 40 nA sigma (about 12 mV on CAL at 3 sigma), is over the 10 mV
+budget, although the worst of 20 samples stays within the 192 nA row on both loads.
 
 In the low phase after a decision CAL integrates the whole difference current and can reach a
 rail before the next precharge. The precharge brings it back within 2 mV of VPRE in 10 ns at every
-corner (about 16 nA of offset), but the cmp testbench starts each search step from a precharged bus
-and does not include that history.
+corner (about 16 nA of offset). The cmp_search testbench carries that history with the decision's,
+while the cmp testbench, and so the error model, starts each comparison from a precharged bus with
+the decision latch at 0.
+
+A decision closer to the trip point regenerates more slowly. The slowest of the search testbench's
+decisions, within 12.5 nA of the trip point, settled 7.4 ns after the strobing edge at slow_cold; a
+decision that has not settled by the rising edge 10 ns after it reaches the search's flip-flops as
+it stands.

@@ -262,6 +262,11 @@ cost.
      - high
      - The charges come from an operating point, a DC sweep and AC, the timing from a 12-step transient; held cells, the trapezoidal rule and fewer steps cut a run from 27 s to about 12.7 s of ngspice. The model's planted fault is one divider unit four times as wide (tests/faults/divider_unit_wide.patch), 41.9 dB on the one-run row sfdr_model_typical (model at tt on a patched copy of commit 26fc27b, extracted array); the replica-width fault and its 20 reruns were retired.
      - The fault in CI (row sfdr_model_typical); model CPU in the README. The share of 1/60 is missed.
+   * - S14
+     - After a 1 the decision latch loaded XA more than XB: the trip lay 281 to over 390 nA below balance at fast_hot.
+     - high
+     - Two equal inverters between XA, XB and the latch.
+     - Row comparator_search, 20 samples a corner.
 
 Review of the changed MID path
 ------------------------------

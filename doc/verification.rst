@@ -51,7 +51,7 @@ At slow_cold branch 2 misses the goal by 1.9 nA and branch 3 meets it at 20.0 nA
 Late comparator enables (DR3)
 -----------------------------
 
-``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. The precharge gate stays below 1 mV from 0.5 ns after the falling edge that starts the integration to the strobe at every corner, and the ranges of offset_na equal those with no launch delay within one search step (6.25 nA). The comparator row is met in both cases. The figures are in the comparator reference. After the comparator's dummy gained its REPSEL capacitors, ``make dr3`` gave a worst of 72, 84 and 122 nA at tt, slow_cold and fast_hot (72, 84 and 116 nA with no launch delay), and the precharge gate reached 1.08 mV in one slow_cold sample, against 0.45 mV at tt and 0.65 mV at fast_hot.
+``make dr3`` runs the cmp bench with PRE and STB launched 1 ns after the rising edge of CLK_CAL, with 20 mismatch samples at tt, slow_cold and fast_hot. With the comparator's inverters before its set-reset latch, the precharge gate stays below 0.46 mV at tt, 1.10 mV at slow_cold and 0.66 mV at fast_hot from 0.5 ns after the falling edge that starts the integration to the strobe, and every sample's offset_na equals its value with no launch delay within one search step (6.25 nA). The worst is 109, 97 and 153 nA at tt, slow_cold and fast_hot (109, 91 and 153 nA with no launch delay), so the comparator row is met in both cases.
 
 Tone at FS = 255 (DR8)
 ----------------------
@@ -307,54 +307,65 @@ Each block's shortest bench was run once at the crossings that the specification
 res and cap low at 1.62 V and 0 C, ff with them high at 1.98 V and 85 C). The array is the drawn
 one's extraction. The track figures are in the table above.
 
-.. list-table:: Crossed corners, one run each, after the steering and comparator changes
+.. list-table:: Crossed corners, one run each
    :header-rows: 1
 
    * - Corner
      - cmp offset_na
+     - cmp_search trip_na
      - step settle_ns
      - crossing, worst area a boundary (mV·ns)
      - crossing, rise less fall delay (ps)
    * - ss, 1.98 V, 0 C
-     - 103
+     - 147
+     - 81
      - 1.14
      - 0.18
      - +5.3
    * - ff, 1.62 V, 85 C
-     - 59
+     - 16
+     - 44
      - 1.16
      - 0.20
      - −1.4
    * - ss, 1.62 V, 85 C
-     - 53
+     - 72
+     - 31
      - 1.53
      - 0.12
      - −8.3
    * - ff, 1.98 V, 0 C
-     - 41
+     - 47
+     - 6
      - 1.22
      - 0.17
      - +7.7
    * - ss, 1.62 V, 0 C, res and cap low
-     - 22
+     - 28
+     - 6
      - 1.69
      - 0.20
      - −2.2
    * - ff, 1.98 V, 85 C, res and cap high
-     - 53
+     - 191
+     - 119
      - 1.21
      - 0.21
      - +11.8
 
 No block stopped working and no row was missed at a crossing: the comparator stays within its
 192 nA (no mismatch), the full-scale step settles within 3 ns, every crossing area is within the
-plan's 0.5 mV·ns, and the rise and fall delays are within the plan's 30 ps of each other. The cmp
-column (schematic, no array in the bench) and the step column (extracted array) come from
-``signoff sim tools/crossed.toml cmp`` and ``step`` at each corner after
-the comparator's dummy gained its REPSEL capacitors and the OUTB gate driver changed, the crossing
-columns from the runs of the design note "Transient at every segment boundary", section "Rising and
-falling delays". The comparator on the core's CAL load (cmp_core) was not run at the crossed
-corners. No crossed case was added as a row of signoff/dalsine.toml, since none missed a row.
+plan's 0.5 mV·ns, and the rise and fall delays are within the plan's 30 ps of each other. At ff,
+1.98 V, 85 C with res and cap high the cmp testbench's trip point lies 191 nA below balance, 1 nA
+inside the row with no mismatch, and cmp_search's 119 nA (Replica and comparator reference, Open
+problems). The cmp and cmp_search columns (schematic, no array in the benches) come from
+``make crossed CROSSED_BENCHES="cmp cmp_search"`` after the comparator gained the inverters before
+its set-reset latch, the step column (extracted array) from ``signoff sim tools/crossed.toml step``
+at each corner after the comparator's dummy gained its REPSEL capacitors and the OUTB gate driver
+changed, the crossing columns from the runs of the design note "Transient at every segment
+boundary", section "Rising and falling delays". The comparator on the whole core's CAL load
+(cmp_core) was not run at the crossed corners. No crossed case was added as a row of
+signoff/dalsine.toml, since none missed a row.
 
 Before those two changes the same benches gave the same picture except for the delays: rise and
 fall were 45 ps apart at ss, 1.62 V, 85 C and 57 ps apart with ss and the passives low, as at

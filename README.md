@@ -74,13 +74,14 @@ slow_cold and fast_hot, the worst is 1.17% (slow_cold), and at least 4.4 trim st
 left in every run. Within 0.75% holds in 10 to 12 of 20 (Verification records, Calibration over
 mismatch). With every trim at code 8 each cell is within −1.6% to +0.4% of its replica branch at
 the three corners and the four crossed ones, and each branch's share within 0.2% of its design share
-(Verification records, Cells against the replica over the corners). On the core's CAL load, where
-the selected cell and branch load the comparator, its trip point lies within −184 to +301 nA of
-balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`signoff sim ... cmp_core`,
-extracted array, Replica and
-comparator reference, Verification). The calibration sweep, the tracking and cmp_core figures in
-this paragraph come from runs before the MID path was repaired, which lowered VBC and changed the
-steering switches, and were not taken again.
+(Verification records, Cells against the replica over the corners). The calibration sweep and the
+tracking figures in this paragraph come from runs before the MID path was repaired, which lowered
+VBC and changed the steering switches, and before the comparator gained the inverters before its
+set-reset latch, and were not taken again. On the whole core's CAL load, where the selected cell
+and branch load the comparator, its trip point after a 0 and after a 1 lies within −231 to −6 nA of
+balance for cells 0, 1, 4 and 7 at the three corners with no mismatch (`signoff sim signoff/dalsine.toml
+cmp_core --at branch=B` at each corner, extracted array, Replica and comparator reference,
+Verification).
 
 The error model reads 2.4 dB above the top bench on the tone at tt (59.6 against 57.2 dB), within
 the goal of 3 dB, and 3.5 and 1.4 dB above it at slow_cold and fast_hot, against the plan's aim of
@@ -102,7 +103,7 @@ On a fresh machine of the project's kind (SKY130 in `$PDK_ROOT`, ngspice 45, Ver
     make play      # builds the co-simulation library, plays the tone at typical, prints ready_cycles, sfdr_db, power_mw
     make check     # unit and co-simulation tests, then `signoff run` on every configuration
 
-`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep` and `make cmp` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the core's CAL load for cells and branches 0, 1 and 7. `make logic` runs the logic's testbench and its reset test in Icarus (Logic, Verification). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
+`make check` is the test command that CI runs. `make layout` draws the array into build/layout/dalsine_array.gds with KLayout's Python module (`$PYTHON_EXE` on this machine), extracts it with `signoff extract` and joins the fingers of every drawn device into build/layout/dalsine_array_joined.spice, the array's extracted netlist. `make step`, `make substep`, `make cmp` and `make cmp_search` run one bench at typical (`CORNER=slow_cold` or `fast_hot` for another corner), and `make cmp_core` runs the comparator on the whole core's CAL load for cells and branches 0, 1 and 7, after a 0 and after a 1. `make logic` runs the logic's testbench and its reset test in Icarus (Logic, Verification). `make dr1`, `make dr2` and `make dr3` run the design-review checks, whose results are in the verification records in doc/.
 `make flow` runs the logic through the stock OpenROAD flow for sky130hd in build/flow and prints the flow bench's figures: violations, and the worst setup and hold slack at the slow and fast corners with a 5% derate (Logic, Flow).
 `make noise` runs the output-noise estimate from .noise at a static code (Output noise), and `make fs255` plays the tone with FS = 255 at the pins and holds the first analysed cycle's amplitude within 0.1% of the last (Verification records, Tone at FS = 255).
 `make fs_sweep` runs the error model at slow_cold over 20 mismatch samples with FS = 128, 160, 200 and 255 at the pins (Error model, FS range). `make calsweep` replays the trim search on block runs over 20 mismatch samples at tt, slow_cold and fast_hot and prints a summary (Verification records, Calibration over mismatch). `make crossed` runs the track, cmp, step and crossing benches at the crossed corners of tools/crossed.toml (Verification records, Crossed corners).
@@ -113,7 +114,7 @@ Sign-off
 
 The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit; `signoff run signoff/dalsine_array.toml` checks the drawn array (DRC, LVS, extraction, the shape row and the planted layout fault). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of signoff/dalsine.toml today: the one open item is the model's agreement with the transistors on the tone, 4.7 dB at tt against the goal of 3 dB.
 
-The locked limits are `signoff/dalsine.limits.toml` and `signoff/dalsine_array.limits.toml`, unchanged copies of the specification's limits; `signoff/dalsine.toml` and `signoff/dalsine_array.toml` add the benches, the blocks and the planted faults. signoff/dalsine.toml also holds two rows of the project's own, reset_codes and search_in_range, which fail a top run whose trims are off code 8 during reset or whose search ended at an end of its range.
+The locked limits are `signoff/dalsine.limits.toml` and `signoff/dalsine_array.limits.toml`, unchanged copies of the specification's limits; `signoff/dalsine.toml` and `signoff/dalsine_array.toml` add the benches, the blocks and the planted faults. signoff/dalsine.toml also holds rows of the project's own: reset_codes and search_in_range, which fail a top run whose trims are off code 8 during reset or whose search ended at an end of its range, comparator_search, which holds the comparator's trip point after a decision of either sign on the core's CAL load, and delay_skew and mid_step on the MID path.
 
 Layout of the project
 ---------------------
