@@ -112,7 +112,7 @@ The MID path has four targets whose results are in the verification records: `ma
 Sign-off
 --------
 
-The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit; `signoff run signoff/dalsine_array.toml` checks the drawn array (DRC, LVS, extraction, the shape row and the planted layout fault). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of signoff/dalsine.toml today: the one open item is the model's agreement with the transistors on the tone, 4.7 dB at tt against the goal of 3 dB.
+The project needs the `signoff` command, which judges what the project builds and is not part of it. `signoff run signoff/dalsine.toml` runs every bench at the corners and mismatch samples of the specification and holds each figure to its limit; `signoff run signoff/dalsine_array.toml` checks the drawn array (DRC, LVS, extraction, the shape row and the planted layout fault). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of signoff/dalsine_switching.toml today: the open items are the rows of signoff/pending, which CI prints.
 
 The locked limits are `signoff/dalsine.limits.toml` and `signoff/dalsine_array.limits.toml`, unchanged copies of the specification's limits; `signoff/dalsine.toml` and `signoff/dalsine_array.toml` add the benches, the blocks and the planted faults. signoff/dalsine.toml also holds rows of the project's own: reset_codes and search_in_range, which fail a top run whose trims are off code 8 during reset or whose search ended at an end of its range, comparator_search, which holds the comparator's trip point after a decision of either sign on the core's CAL load, and delay_skew and mid_step on the MID path.
 
