@@ -395,8 +395,8 @@ on a behavioural comparator with known trip points (tests/benches/test_cmp_searc
      - 0.96 to 1.23
 
 The two trip points of a sample agree within one step in every sample. Their sigma is 23, 21 and
-36 nA at tt, slow_cold and fast_hot, and their mean −11, −28 and −1 nA. A run takes 19 to 24 s of
-CPU alone on one core.
+36 nA at tt, slow_cold and fast_hot, and their mean −11, −28 and −1 nA. A sample costs about a
+128th of a top run's CPU (README, Simulation cost).
 
 Core load (design review V1). The cmp_core testbench (benches/cmp_core.sp) puts the comparator on
 the whole CAL load of dalsine_core: the drawn array with every cell at code 8, all sixteen steering

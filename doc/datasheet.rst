@@ -98,7 +98,7 @@ Results
 Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and fast_hot
 (ff, 1.98 V, 85 C, low). "Extracted" marks a bench that holds the drawn array's extraction with every
 other block as schematic with estimated wire loads; "schematic" one without the array; "model" the
-error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit cab03e9, the model's with 20
+error model of its block runs (Error model). Every figure comes from CI's ``signoff run`` on a clean clone of commit abf8bfb, the model's with 20
 mismatch samples at each corner, except the noise estimate, the FS range and the flow's area and
 power, which name their own runs.
 
@@ -115,7 +115,7 @@ power, which name their own runs.
    * - SFDR, 20.5 MHz tone, calibrated
      - ≥ 45 dB
      - 57.2 dB
-     - 55.9 dB
+     - 56.0 dB
      - 57.1 dB
      - top, extracted
    * - SFDR, worst of 20 calibrated mismatch runs
@@ -145,8 +145,8 @@ power, which name their own runs.
    * - worst step error after trim, of 20
      -
      - 1.03%
-     - 1.31%
-     - 1.29%
+     - 1.23%
+     - 1.02%
      - model
    * - READY after reset
      - ≤ 200 cycles
@@ -156,9 +156,9 @@ power, which name their own runs.
      - top, extracted
    * - full-scale step settled to 0.5%
      - ≤ 3 ns
-     - 1.00 ns
+     - 1.01 ns
      - 1.50 ns
-     - 0.87 ns
+     - 0.86 ns
      - step, extracted
    * - step 0 to 128 and back, settled to 0.5%
      - ≤ 3 ns (own row)
@@ -170,13 +170,13 @@ power, which name their own runs.
      - ≤ 30 ps (own row)
      - 17 ps
      - 21 ps
-     - 23 ps
+     - 24 ps
      - crossing, extracted
    * - transient residual, 64 tone steps, rms
      - 0.4 mV·ns aimed
      - 0.49 mV·ns
      - 0.64 mV·ns
-     - 0.46 mV·ns
+     - 0.47 mV·ns
      - crossing, extracted
    * - worst interpolated sub-step, DC
      - ≤ 0.5 sub-step at slow_cold
@@ -186,10 +186,16 @@ power, which name their own runs.
      - substep, extracted
    * - comparator trip point, worst of 20
      - ≤ 192 nA
-     - 72 nA
-     - 84 nA
-     - 116 nA
+     - 109 nA
+     - 91 nA
+     - 153 nA
      - cmp, schematic
+   * - comparator trip point after a 0 and after a 1 in a search, cell 0 on the core's CAL load, worst of 20
+     - ≤ 192 nA (own row)
+     - 69 nA
+     - 69 nA
+     - 81 nA
+     - cmp_search, schematic
    * - power playing the tone
      - ≤ 18 mW at tt
      - 9.06 mW
@@ -215,11 +221,11 @@ power, which name their own runs.
      -
      - flow, slow and fast Liberty with 5% derate
 
-The error model reads 2.4 dB above the transistors on the tone at tt, within the 3 dB goal, and 3.5
+The error model reads 2.4 dB above the transistors on the tone at tt, within the 3 dB goal, and 3.4
 and 1.4 dB above them at slow_cold and fast_hot, so its SFDR over mismatch is optimistic by about
 that much (Verification records, The model against the transistors).
 The stretch rows are printed but gate nothing: 50 dB of model SFDR is met at every corner, and steps
-within 0.75% hold in 15, 9 and 9 runs of 20.
+within 0.75% hold in 14, 9 and 16 runs of 20.
 
 Noise
 -----

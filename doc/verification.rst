@@ -607,9 +607,9 @@ The model against the transistors
 ---------------------------------
 
 With all sixteen MID switches on its path deck and MID's capacitance from AC, the model without
-mismatch (``signoff sim signoff/dalsine.toml model --corner CORNER --samples 0``, commit cab03e9)
-stands beside the top bench of CI's run held to two cores of commit cab03e9, both with the drawn
-array's extraction and every other block schematic.
+mismatch (``signoff sim signoff/dalsine.toml model --corner CORNER --samples 0`` at slow_cold and
+fast_hot, and CI's run at tt, commit abf8bfb) stands beside the top bench of CI's run held to two
+cores of commit abf8bfb, both with the drawn array's extraction and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -623,26 +623,26 @@ array's extraction and every other block schematic.
    * - tt
      - 59.61 dB
      - 62.28 dB
-     - 57.21 dB
+     - 57.22 dB
      - 61.23 dB
-     - 2.40 dB
+     - 2.39 dB
    * - slow_cold
      - 59.41 dB
      - 62.25 dB
-     - 55.94 dB
+     - 56.01 dB
      - 61.31 dB
-     - 3.47 dB
+     - 3.40 dB
    * - fast_hot
      - 58.46 dB
      - 62.29 dB
-     - 57.09 dB
+     - 57.07 dB
      - 61.13 dB
-     - 1.37 dB
+     - 1.39 dB
 
 The specification's 3 dB at tt is met (goal sfdr_agreement_db in CI). The plan's aim of 1 dB at every
-corner is not: the model still reads 1.4 to 3.5 dB high. MID's charge takes the model from 62.2 to
+corner is not: the model still reads 1.4 to 3.4 dB high. MID's charge takes the model from 62.2 to
 59.6 dB at tt, and its delay, unit and boundary terms take little more, while the transistors lose
-4.0 to 5.4 dB from their settled transfer.
+4.0 to 5.3 dB from their settled transfer.
 
 The form was first tried on the top bench's own records of CI's run of commit 3850bdc, the same
 circuit (``make top_split TOP_RECORDS=... TOP_START=4.111e-6``, model/transient.py): each of the 256

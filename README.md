@@ -17,23 +17,23 @@ Code 16k + m puts the cells below k on OUT, m/16 of cell k on OUT through the di
 Results
 -------
 
-The figures below come from CI's whole `signoff run` on a clean clone of commit cab03e9 (`make check`,
-held to two cores); later commits changed documents and the pending list only. The array is drawn, and every bench that holds it
+The figures below come from CI's whole `signoff run` on a clean clone of commit abf8bfb (`make check`,
+held to two cores). The array is drawn, and every bench that holds it
 simulates its extraction (Cells and bias reference, Extraction); every other block is schematic,
-with estimated wire loads, and the logic is co-simulated where the bench has it. The comparator and
-shape rows hold 20 mismatch samples at each corner, and the worst sample is given. The model rows
+with estimated wire loads, and the logic is co-simulated where the bench has it. The comparator
+rows and the shape row hold 20 mismatch samples at each corner, and the worst sample is given. The model rows
 come from the error model of block runs at each corner over 20 mismatch samples (Error model), the
 logic's rows from its testbench and the stock OpenROAD flow (Logic). The full table, with the noise
 estimate and the curves, is in the datasheet (doc/datasheet.rst).
 
 | Row | Limit | tt (1.8 V, 27 C) | slow_cold (ss, 1.62 V, 0 C) | fast_hot (ff, 1.98 V, 85 C) | Bench |
 |---|---|---|---|---|---|
-| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 57.2 dB | 55.9 dB | 57.1 dB | top |
+| SFDR, 20.5 MHz tone, calibrated (transistors) | ≥ 45 dB | 57.2 dB | 56.0 dB | 57.1 dB | top |
 | READY after reset | ≤ 200 cycles | 171 | 171 | 171 | top |
 | Power playing the tone | ≤ 18 mW at tt | 9.06 mW | | | top |
-| Full-scale step settled to 0.5% | ≤ 3 ns | 1.00 ns | 1.50 ns | 0.87 ns | step |
+| Full-scale step settled to 0.5% | ≤ 3 ns | 1.01 ns | 1.50 ns | 0.86 ns | step |
 | Worst interpolated sub-step error, DC | ≤ 0.5 sub-step at slow_cold | | 0.030 | | substep |
-| Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 72 nA | 84 nA | 116 nA | cmp |
+| Comparator trip point from the replica, worst of 20 samples | ≤ 192 nA | 109 nA | 91 nA | 153 nA | cmp |
 | Worst untrimmed step error, every trim at code 8, worst of 20 samples (extracted array) | ≤ 4% | 1.52% | | | shape |
 | SFDR, worst of 20 calibrated mismatch runs (model) | ≥ 45 dB | 54.0 dB | 53.6 dB | 54.3 dB | model |
 | SFDR without mismatch (model) | ≥ 45 dB at tt | 59.6 dB | | | model |
@@ -43,14 +43,15 @@ estimate and the curves, is in the datasheet (doc/datasheet.rst).
 | Flow violations, worst setup and hold slack (slow and fast Liberty, 5% derate) | 0, ≥ 0, ≥ 0 | 0, 0.130 ns, 0.109 ns | | | flow |
 | Trims off code 8 during reset (own row) | 0 | 0 | 0 | 0 | top |
 | CAL_ERR after the search (own row) | 0 | 0 | 0 | 0 | top |
-| Rise against fall delay, 64 tone steps (own row) | ≤ 30 ps | 17 ps | 21 ps | 23 ps | crossing |
+| Rise against fall delay, 64 tone steps (own row) | ≤ 30 ps | 17 ps | 21 ps | 24 ps | crossing |
 | Step 0 to 128 and back, the one that moves MID most, settled to 0.5% (own row) | ≤ 3 ns | 1.39 ns | 1.74 ns | 1.25 ns | step |
+| Comparator trip point after a 0 and after a 1 in one search, cell 0 on the core's CAL load, worse of the two, worst of 20 samples (own row) | ≤ 192 nA | 69 nA | 69 nA | 81 nA | cmp_search |
 | SFDR aim (printed) | ≥ 57 dB at tt, ≥ 55 dB | met | met | met | top |
-| Transient residual of 64 tone steps, rms (printed against the aim) | ≤ 0.4 mV·ns | 0.49 mV·ns | 0.64 mV·ns | 0.46 mV·ns | crossing |
+| Transient residual of 64 tone steps, rms (printed against the aim) | ≤ 0.4 mV·ns | 0.49 mV·ns | 0.64 mV·ns | 0.47 mV·ns | crossing |
 
-The worst step after trim is 1.03%, 1.31% and 1.29% at tt, slow_cold and fast_hot, and 15, 9 and 9
+The worst step after trim is 1.03%, 1.23% and 1.02% at tt, slow_cold and fast_hot, and 14, 9 and 16
 runs of 20 hold every step within 0.75% (the stretch row). The settled transfer (the mean of the
-last quarter of each sample) gives 61.1 to 61.3 dB, so the dynamic error still costs 4.0 to 5.4 dB, from
+last quarter of each sample) gives 61.1 to 61.3 dB, so the dynamic error still costs 4.0 to 5.3 dB, from
 6 to 9 dB before the MID path was repaired (design note "The MID path"). The MID path's own figures,
 with the runs that made them, are in the verification records: the MID switch keeps at least 53 mV
 over its Vdsat and X gives up at most 3.1 fC a move at every corner and crossed corner (MID path
@@ -84,7 +85,7 @@ cmp_core --at branch=B` at each corner, extracted array, Replica and comparator 
 Verification).
 
 The error model reads 2.4 dB above the top bench on the tone at tt (59.6 against 57.2 dB), within
-the goal of 3 dB, and 3.5 and 1.4 dB above it at slow_cold and fast_hot, against the plan's aim of
+the goal of 3 dB, and 3.4 and 1.4 dB above it at slow_cold and fast_hot, against the plan's aim of
 1 dB (Verification records, The model against the transistors). Its path deck carries all sixteen
 MID switches and takes MID's capacitance from AC (Error model). Its worst SFDR over mismatch is
 optimistic by about as much.
@@ -133,7 +134,7 @@ Layout of the project
 Simulation cost
 ---------------
 
-The whole circuit (dalsine_core) holds 1236 transistors and MOS capacitors with the schematic array
+The whole circuit (dalsine_core) holds 1244 transistors and MOS capacitors with the schematic array
 (`python3 tools/device_count.py`); the array's joined extraction holds 172 devices and 1,714 wiring
 capacitors. The logic is co-simulated as a Verilator library. Every bench's cost is held as a share
 of one top run measured beside it on the same machine, since machines of the project's kind differ
@@ -150,6 +151,7 @@ cores that CI is held to.
 | step | dalsine_core, logic with CAL_EN low, output load | 380 ns: start-up, codes 0 to 255 and back, 0 to 128 and back | 41.7 s at tt, 31.3 s at slow_cold | 1/17 | 1/15 | 25 min |
 | crossing | dalsine_core with the decoded inputs from bench sources, output load | 323 ns: 16 lead-in and 64 tone words, one a clock | 76.7 s at tt | 1/9.2 | 1/10 | 8 min |
 | cmp, one sample | bias, replica, comparator, two clock receivers, CAL switch load | 8 comparisons | 3.7 s (5 samples in 18.3 s) | 1/190 | 1/150 | 2 min |
+| cmp_search, one sample | bias, replica, comparator, clock receiver, cell 0's steering cell and the other cells' CAL switches | one transient of 13 to 17 comparisons | 21.0 s beside a top run of 2,693 s, commit e502574 (below) | 1/128 | | 3 min |
 | substep | dalsine_datapath with the retiming latches held open | 2.57 µs, one code every 10 ns | 50.0 s at slow_cold | 1/14 | | 15 min |
 | flow | the logic through the stock OpenROAD flow, timed at two corners | | 89.8 s, one thread | 1/7.9 | | 15 min |
 | logic | the RTL in Icarus, and the reset test | | 0.5 s | | | 1 min |
@@ -171,19 +173,22 @@ in place of sixteen moved its residual by 0.10 mV·ns at tt and a 0.5 ns step li
 device bypass and a 0.2 ns limit were kept. The model's planted fault now reruns one model run, and
 the step and cmp benches were cut within their shares and the flow to 90 s.
 
-`bash .ci/run` on a clean clone of commit cab03e9, with a copy of the shared folder beside it, CI=true
-and an empty HOME, held to two cores (`taskset -c 0,1`), passed in 33.7 minutes of wall time and 65
-minutes of CPU (`/usr/bin/time`): 496 tests, SIGNOFF PASS on signoff/dalsine.toml and
-signoff/dalsine_array.toml, and SIGNOFF OPEN on signoff/dalsine_switching.toml, whose block is not
-drawn yet. Its three top runs took 643 to 727 s each, so the whole CI's CPU is 5.7 of its own top
-runs against the plan's 4.2. On all eight cores the same commit passed in 10.6 minutes of wall time
-and 52 minutes of CPU, its top runs 501 to 519 s each. Scaled to the slowest machine of the project's
-kind, by 52 over the 8.1 CPU minutes that commit b022c8f's top run took here alone, the two-core run
-comes to 217 minutes; by 52 over its 10.9 minutes beside the new run on the two cores CI used, to
-162 minutes. Either is over the plan's 100 minutes and CI's 120, so CI's cost on two cores stays on
-the pending list with the shares that it misses. The three top runs alone hold 2,069 s of CPU, 17.2
-minutes of the two cores, which scale to 110 or 82 minutes, so the limit cannot be met while the top
-run stays at its present share. A first two-core run, of commit 9304880, failed
-after 31.6 minutes at one model sample (design note "Model over its time ledger").
+cmp_search came with the comparator's inverters and was measured on another machine of the
+project's kind, a Xeon at 2.0 GHz with 8 cores, beside a top run of commit e502574 at tt, each held
+to one core: the top run took 2,693 s of CPU, five cmp_search samples 105 s (21.0 s a sample, 1/128
+of the top run) and five cmp samples 73 s (14.7 s, 1/183). The plan sets no share for cmp_search.
+
+`bash .ci/run` on a clean clone of commit abf8bfb, with a copy of the shared folder beside it,
+CI=true and an empty HOME, held to two cores (`taskset -c 0,1`) of that machine, passed in 127.4
+minutes of wall time and 247 minutes of CPU (`/usr/bin/time`): 512 tests, SIGNOFF PASS on
+signoff/dalsine.toml and signoff/dalsine_array.toml, and SIGNOFF OPEN on
+signoff/dalsine_switching.toml, whose block is not drawn yet. By the times of its run folders,
+signoff/dalsine.toml's benches took 131 minutes in the three top runs (44 minutes each), 47 in the
+61 model runs, 16 in crossing, 16 in cmp, 15 in cmp_search, 6 in step, 4 in the flow and 3 in
+substep. The whole CI's CPU is 5.7 of its own top runs against the plan's 4.2. The machine's top run
+is near the slowest seen (52 CPU minutes), so the two-core run is over the plan's 100 minutes and
+CI's 120 as measured, and CI's cost on two cores stays on the pending list with the shares that it
+misses. The three top runs alone fill the two cores for 66 minutes, so the limit cannot be met while
+the top run stays at its present share.
 
 Python packages: numpy, scipy, matplotlib and klayout (installed from PyPI by CI), pytest for the tests.
