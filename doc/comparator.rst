@@ -330,7 +330,7 @@ precharge_gate_v, the highest precharge gate voltage from 0.5 ns after the falli
 an integration up to the strobe. The error model and the calibration sweep take the comparator's
 trip point from this testbench.
 
-.. list-table:: offset_na, cmp testbench, schematic, signoff sim with 20 mismatch samples
+.. list-table:: offset_na, cmp testbench, schematic, 20 mismatch samples (CI's run of commit abf8bfb)
    :header-rows: 1
 
    * - Corner
@@ -370,7 +370,7 @@ tolerance of 1e-3; against 1e-4, single trip points moved by one step at most ov
 fast_hot, and the balance is solved at 1e-5. The search routine (benches/cmp_search.inc) is tested
 on a behavioural comparator with known trip points (tests/benches/test_cmp_search.py).
 
-.. list-table:: cmp_search, schematic, signoff sim with 20 mismatch samples (nA)
+.. list-table:: cmp_search, schematic, 20 mismatch samples (CI's run of commit abf8bfb), trip points in nA
    :header-rows: 1
 
    * - Corner
@@ -407,7 +407,7 @@ the core. The run takes the replica and cell currents with CAL held at VPRE and 
 search of cmp_search with eight steps over ±1.6 µA (12.5 nA resolution). It prints replica_ua,
 cell_ua, trip_after_zero_na, trip_after_one_na and trip_na. A run takes about 2 minutes of CPU.
 
-.. list-table:: Trip points after a 0 and after a 1 (nA), cmp_core, extracted array, no mismatch
+.. list-table:: Trip points after a 0 and after a 1 (nA), cmp_core, extracted array, no mismatch, commit e502574
    :header-rows: 1
 
    * - Cell and branch

@@ -30,8 +30,9 @@ branch 0 on the core's CAL load. Its worse trip point is held by the row compara
 Results
 -------
 
-Worst trip point from balance after a 0 and after a 1, cmp_search, 20 mismatch samples a corner
-(``signoff sim signoff/dalsine.toml cmp_search``, schematic), the trip points' ranges in nA.
+Trip points from balance after a 0 and after a 1, cmp_search, 20 mismatch samples a corner
+(``signoff sim signoff/dalsine.toml cmp_search``, schematic), their ranges in nA, before on commit
+cea36d3 and after on commit e502574 (the same figures as CI's run of commit abf8bfb).
 
 .. list-table::
    :header-rows: 1
@@ -58,12 +59,13 @@ Worst trip point from balance after a 0 and after a 1, cmp_search, 20 mismatch s
      - −81 to 56
 
 The worse trip point was 181, 106 and over 390 nA at tt, slow_cold and fast_hot before, and is 69,
-69 and 81 nA with the inverters. On the whole core's CAL load (cmp_core, drawn array, no mismatch)
+69 and 81 nA with the inverters. On the whole core's CAL load (cmp_core, extracted array, no mismatch, commits cea36d3 and e502574)
 cell 0 tripped at +31 nA after a 0 and −131 nA after a 1 at tt and at +119 and −406 nA at fast_hot
 before, and now within 19 nA of balance at three corners, both orders agreeing within one 12.5 nA
 step.
 
-The trip point of the cmp testbench, taken after a 0 on its own CAL load of sixteen 4 µm switches,
+The trip point of the cmp testbench (schematic, 20 samples, CI's runs of commits cab03e9 and abf8bfb),
+taken after a 0 on its own CAL load of sixteen 4 µm switches,
 moved by about 40 to 100 nA with the lean gone: its systematic part is now −70 to −77 nA at the
 three corners, against −1 to −28 nA on the core's load, and the worst of 20 samples is 109, 91 and
 153 nA at tt, slow_cold and fast_hot (72, 84 and 116 nA before). The dummy's trim had been made on
